@@ -1,0 +1,13 @@
+# Blest sizes current-mode sampling front ends from their specification.
+
+package require Tcl 8.6
+package provide blest 0.1
+
+namespace eval blest {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname $home]
+}
+
+foreach part {util kit record spice table sweep size netlist decks} {
+    source [file join $blest::home $part.tcl]
+}

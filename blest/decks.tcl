@@ -1,0 +1,165 @@
+namespace eval blest::decks {}
+
+# BENCHES
+# Plain ngspice decks for sign-off: each instantiates th_pingpong by name,
+# takes its supply from {vdd} and prints its figures as "name = value".
+# Sign-off adds models, corner, temperature and the cell netlist.
+
+proc blest::decks::values {spec} {
+    set period [expr {1e3 / [dict get $spec clock_mhz]}]
+    return [dict create \
+        period $period \
+        half [expr {$period / 2}] \
+        full [expr {[dict get $spec full_scale_ua]}] \
+        mid [expr {[dict get $spec full_scale_ua] / 2.0}] \
+        iref [dict get $spec iref_ua] \
+        source [dict get $spec source_cap_pf] \
+        load [dict get $spec load_cap_pf] \
+        lead [dict get $spec step_lead_ns]]
+}
+
+# Shared lines of every bench: supply, reference current, port loads.
+proc blest::decks::ports {values suffix} {
+    dict with values {}
+    return [join [list \
+        "vdd$suffix vdd$suffix 0 {vdd}" \
+        "iref$suffix vdd$suffix iref$suffix ${iref}u" \
+        "csource$suffix iin$suffix 0 ${source}p" \
+        "cload$suffix out$suffix 0 ${load}p"] \n]
+}
+
+proc blest::decks::ac {spec} {
+    set values [values $spec]
+    dict with values {}
+    return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong track bandwidth, switches static, input at mid scale
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc ${mid}u ac 1u
+vclk clk 0 dc {vdd}
+
+.control
+* channel A tracks while clk is high
+ac dec 50 1meg 10g
+let gain = abs(v(xdut.vh_a))/abs(v(xdut.vh_a)[0])
+meas ac bw_a when gain=0.7071 fall=1
+alter vclk dc = 0
+ac dec 50 1meg 10g
+let gain = abs(v(xdut.vh_b))/abs(v(xdut.vh_b)[0])
+meas ac bw_b when gain=0.7071 fall=1
+let bw_a_mhz = bw_a / 1e6
+let bw_b_mhz = bw_b / 1e6
+let bw_mhz = bw_a_mhz
+if bw_b_mhz < bw_a_mhz
+  let bw_mhz = bw_b_mhz
+end
+print bw_a_mhz bw_b_mhz bw_mhz
+.endc
+.end
+}]]
+}
+
+# Four copies run side by side, so one transient holds both directions on
+# both channels: copies c and d get the inverted clock, which puts channel B
+# in the position of channel A.  Each input settles for one period, steps
+# ${lead} ns before a track-to-hold edge, and keeps its value for two more
+# periods, when the held value is the settled reference.
+proc blest::decks::step {spec} {
+    set values [values $spec]
+    dict with values {}
+    set edge [expr {$period + $half}]
+    set step [expr {$edge - $lead}]
+    set sample [expr {$edge + $half - 2}]
+    set reference [expr {$sample + 2 * $period}]
+    set stop [expr {$reference + 1}]
+    set lines [list "* th_pingpong full-scale step settling, both channels and both directions"]
+    foreach copy {a b c d} channel {a a b b} from [list 0 $full 0 $full] to [list $full 0 $full 0] clock {clk clk clk_n clk_n} {
+        lappend lines "x$copy iin$copy iref$copy out$copy $clock vdd$copy 0 th_pingpong" \
+            [ports $values $copy] \
+            "iin$copy 0 iin$copy pwl(0 ${from}u ${step}n ${from}u [expr {$step + 0.1}]n ${to}u)"
+    }
+    lappend lines "vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)" \
+        "vclkn clk_n 0 pulse({vdd} 0 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)" ""
+    lappend lines ".control" "tran 20p ${stop}n"
+    foreach copy {a b c d} channel {a a b b} {
+        lappend lines "meas tran held_$copy find v(x$copy.vh_$channel) at=${sample}n" \
+            "meas tran final_$copy find v(x$copy.vh_$channel) at=${reference}n"
+    }
+    lappend lines \
+        "* one LSB from the settled held values at 0 and full scale, per channel" \
+        "let lsb_a = abs(final_a - final_b) / $full" \
+        "let lsb_b = abs(final_c - final_d) / $full" \
+        "let error_a = abs(held_a - final_a) / lsb_a" \
+        "let error_b = abs(held_b - final_b) / lsb_a" \
+        "let error_c = abs(held_c - final_c) / lsb_b" \
+        "let error_d = abs(held_d - final_d) / lsb_b" \
+        "let settle_lsb = error_a" \
+        "if error_b > settle_lsb" "  let settle_lsb = error_b" "end" \
+        "if error_c > settle_lsb" "  let settle_lsb = error_c" "end" \
+        "if error_d > settle_lsb" "  let settle_lsb = error_d" "end" \
+        "* acquisition: last time inside the track window that the follower output is off by more than 0.5 LSB" \
+        "let acq_ns = 0"
+    foreach copy {a b c d} channel {a a b b} lsb {lsb_a lsb_a lsb_b lsb_b} {
+        lappend lines \
+            "let off = abs(v(x$copy.vh_$channel) - final_$copy) / $lsb" \
+            "let index = 0" \
+            "let last = ${step}n" \
+            "while index < length(time)" \
+            "  if time\[index\] > ${step}n and time\[index\] <= ${edge}n and off\[index\] > 0.5" \
+            "    let last = time\[index\]" \
+            "  end" \
+            "  let index = index + 1" \
+            "end" \
+            "if (last - ${step}n) * 1e9 > acq_ns" \
+            "  let acq_ns = (last - ${step}n) * 1e9" \
+            "end"
+    }
+    lappend lines "let lsb_mv = lsb_a * 1e3" \
+        "print error_a error_b error_c error_d lsb_mv" \
+        "print settle_lsb acq_ns" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc blest::decks::supply {spec} {
+    set values [values $spec]
+    dict with values {}
+    set start $period
+    set stop [expr {5 * $period}]
+    return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong supply current with the clock running, at 0, mid and full scale
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc 0
+vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)
+
+.control
+* mean over four periods after one period of start-up; printed as a magnitude
+let idd_ma = 0
+foreach level 0 ${mid}u ${full}u
+  alter iin dc = \$level
+  tran 50p ${stop}n
+  meas tran mean avg i(vdd) from=${start}n to=${stop}n
+  let magnitude = abs(mean) * 1e3
+  print magnitude
+  if magnitude > idd_ma
+    let idd_ma = magnitude
+  end
+end
+print idd_ma
+.endc
+.end
+}]]
+}
+
+proc blest::decks::write {kit} {
+    blest::kit::load $kit
+    set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
+    set written {}
+    foreach bench {ac step supply} {
+        set text "[$bench $spec]"
+        set path [file join $blest::root benches $kit $bench.sp]
+        set lines [split $text \n]
+        set text [join [linsert $lines 1 "* Generated by bin/blest decks $kit from spec/th.tcl; regenerate it rather than edit it."] \n]
+        blest::write_file $path $text
+        lappend written $path
+    }
+    return $written
+}
