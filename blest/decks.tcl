@@ -42,11 +42,12 @@ vclk clk 0 dc {vdd}
 ac dec 50 1meg 10g
 let gain = abs(v(xdut.vh_a))/abs(v(xdut.vh_a)[0])
 meas ac bw_a when gain=0.7071 fall=1
+set bw_a = "\$&bw_a"
 alter vclk dc = 0
 ac dec 50 1meg 10g
 let gain = abs(v(xdut.vh_b))/abs(v(xdut.vh_b)[0])
 meas ac bw_b when gain=0.7071 fall=1
-let bw_a_mhz = bw_a / 1e6
+let bw_a_mhz = \$bw_a / 1e6
 let bw_b_mhz = bw_b / 1e6
 let bw_mhz = bw_a_mhz
 if bw_b_mhz < bw_a_mhz
@@ -70,6 +71,7 @@ proc blest::decks::step {spec} {
     set step [expr {$edge - $lead}]
     set sample [expr {$edge + $half - 2}]
     set reference [expr {$sample + 2 * $period}]
+    set tracked [expr {$edge - 0.1 + 2 * $period}]
     set stop [expr {$reference + 1}]
     set lines [list "* th_pingpong full-scale step settling, both channels and both directions"]
     foreach copy {a b c d} channel {a a b b} from [list 0 $full 0 $full] to [list $full 0 $full 0] clock {clk clk clk_n clk_n} {
@@ -82,7 +84,8 @@ proc blest::decks::step {spec} {
     lappend lines ".control" "tran 20p ${stop}n"
     foreach copy {a b c d} channel {a a b b} {
         lappend lines "meas tran held_$copy find v(x$copy.vh_$channel) at=${sample}n" \
-            "meas tran final_$copy find v(x$copy.vh_$channel) at=${reference}n"
+            "meas tran final_$copy find v(x$copy.vh_$channel) at=${reference}n" \
+            "meas tran track_$copy find v(x$copy.vh_$channel) at=${tracked}n"
     }
     lappend lines \
         "* one LSB from the settled held values at 0 and full scale, per channel" \
@@ -96,11 +99,12 @@ proc blest::decks::step {spec} {
         "if error_b > settle_lsb" "  let settle_lsb = error_b" "end" \
         "if error_c > settle_lsb" "  let settle_lsb = error_c" "end" \
         "if error_d > settle_lsb" "  let settle_lsb = error_d" "end" \
-        "* acquisition: last time inside the track window that the follower output is off by more than 0.5 LSB" \
+        "* acquisition: last time in the track window that the follower output is more than 0.5 LSB" \
+        "* from its settled track value, taken at the same point two periods later" \
         "let acq_ns = 0"
     foreach copy {a b c d} channel {a a b b} lsb {lsb_a lsb_a lsb_b lsb_b} {
         lappend lines \
-            "let off = abs(v(x$copy.vh_$channel) - final_$copy) / $lsb" \
+            "let off = abs(v(x$copy.vh_$channel) - track_$copy) / $lsb" \
             "let index = 0" \
             "let last = ${step}n" \
             "while index < length(time)" \
@@ -124,25 +128,36 @@ proc blest::decks::supply {spec} {
     dict with values {}
     set start $period
     set stop [expr {5 * $period}]
+    set width [expr {$half - 0.1}]
     return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong supply current with the clock running, at 0, mid and full scale
 xdut iin iref out clk vdd 0 th_pingpong
 @PORTS@
 iin 0 iin dc 0
-vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)
+vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n ${width}n ${period}n)
 
 .control
-* mean over four periods after one period of start-up; printed as a magnitude
-let idd_ma = 0
-foreach level 0 ${mid}u ${full}u
+* mean over four periods after one period of start-up, at 0, mid and full scale
+set levels = ( 0 ${mid}u ${full}u )
+set means = ( )
+foreach level \$levels
   alter iin dc = \$level
   tran 50p ${stop}n
   meas tran mean avg i(vdd) from=${start}n to=${stop}n
-  let magnitude = abs(mean) * 1e3
-  print magnitude
-  if magnitude > idd_ma
-    let idd_ma = magnitude
-  end
+  set means = ( \$means \$&mean )
 end
+
+* the supply sources current, so the mean is negative; printed as a magnitude
+let idd_0_ma = abs(\$means\[0\]) * 1e3
+let idd_mid_ma = abs(\$means\[1\]) * 1e3
+let idd_full_ma = abs(\$means\[2\]) * 1e3
+let idd_ma = idd_0_ma
+if idd_mid_ma > idd_ma
+  let idd_ma = idd_mid_ma
+end
+if idd_full_ma > idd_ma
+  let idd_ma = idd_full_ma
+end
+print idd_0_ma idd_mid_ma idd_full_ma
 print idd_ma
 .endc
 .end

@@ -33,21 +33,8 @@ proc blest::netlist::bias {record} {
     lappend lines [mos $record xrileg bias.rileg vri vbp vdd vdd]
     lappend lines [mos $record xridiode bias.ridiode vri vri vss vss]
 
-    # divider: vrg sits at tap/units of vri
-    set units [dict get [blest::record::device $record bias.divider] units]
-    set tap [dict get [blest::record::device $record bias.divider] tap]
-    set node vri
-    for {set index 1} {$index <= $units} {incr index} {
-        if {$index == $units} {
-            set next vss
-        } elseif {$index == $units - $tap} {
-            set next vrg
-        } else {
-            set next d$index
-        }
-        lappend lines [resistor $record xdiv$index bias.divider $node $next vss]
-        set node $next
-    }
+    lappend lines [mos $record xrgleg bias.rgleg vrg vbp vdd vdd]
+    lappend lines [mos $record xrgdiode bias.rgdiode vrg vrg vss vss]
     lappend lines ".ends th_bias"
     return $lines
 }
@@ -116,6 +103,28 @@ proc blest::netlist::clock {record} {
     return $lines
 }
 
+# Dummies that the layout draws at integrator row ends and around the hold
+# array, all tied off, from blest::floorplan.
+proc blest::netlist::dummies {record} {
+    set lines {}
+    set index 0
+    foreach dummy [blest::floorplan::dummies $record] {
+        incr index
+        set net [dict get $dummy net]
+        set model [dict get $dummy model]
+        if {[dict get $dummy kind] eq "cap"} {
+            lappend lines [format "xdum%d %s %s %s w=%s l=%s" $index $net $net $model \
+                [blest::format_number [dict get $dummy w]] [blest::format_number [dict get $dummy l]]]
+        } else {
+            set nf [dict get $dummy nf]
+            lappend lines [format "xdum%d %s %s %s %s %s w=%s l=%s nf=%d" $index $net $net $net $net \
+                $model [blest::format_number [expr {[dict get $dummy w] * $nf}]] \
+                [blest::format_number [dict get $dummy l]] $nf]
+        }
+    }
+    return $lines
+}
+
 proc blest::netlist::top {record} {
     set lines [list ".subckt th_pingpong iin iref out clk vdd vss"]
     lappend lines "xbias iref vbp vri vrg vdd vss th_bias"
@@ -130,6 +139,7 @@ proc blest::netlist::top {record} {
     lappend lines "xoa vh_a out trk_b trk_b_n vdd vss th_outsel"
     lappend lines "xob vh_b out trk_a trk_a_n vdd vss th_outsel"
     lappend lines "xclk clk trk_a trk_a_n trk_b trk_b_n vdd vss th_clkgen"
+    lappend lines {*}[dummies $record]
     lappend lines ".ends th_pingpong"
     return $lines
 }

@@ -1,1 +1,396 @@
-namespace eval blest::size {}
+namespace eval blest::size {
+    variable pi 3.141592653589793
+    variable tail_factor 3.0     ;# Gmf tail current over half of full scale
+    variable clock_ma 0.05       ;# clock generator, from the supply budget
+    variable node_cap_f 0.3e-12  ;# summing node: source capacitance and parasitic allowance
+}
+
+# CHECKS
+# Each bound has its own procedure, so the tests can put a value just past
+# it.  A miss stops the sizing with the bound and the corner in the message.
+
+proc blest::size::check_overdrive {corner overdrive limit} {
+    if {$overdrive < $limit} {
+        blest::fail [format "switch overdrive %.3f V is under %.3f V at %s" $overdrive $limit $corner]
+    }
+}
+
+proc blest::size::check_pole {corner pole bandwidth ratio} {
+    if {$pole < $ratio * $bandwidth} {
+        blest::fail [format "switch pole %.0f MHz is under %g x the %.0f MHz bandwidth at %s" \
+            [expr {$pole / 1e6}] $ratio [expr {$bandwidth / 1e6}] $corner]
+    }
+}
+
+proc blest::size::check_supply {corner current limit} {
+    if {$current > $limit} {
+        blest::fail [format "supply current %.3f mA is over %.3f mA at %s" \
+            [expr {$current * 1e3}] [expr {$limit * 1e3}] $corner]
+    }
+}
+
+# The follower sources its quiescent current plus the peak, which the window
+# already allows for, and sinks the peak through the class-AB sink, whose
+# largest current is twice its quiescent one.
+proc blest::size::check_follower {corner quiescent peak} {
+    if {$quiescent < $peak} {
+        blest::fail [format "follower quiescent current %.0f uA is under the %.0f uA peak at %s" \
+            [expr {$quiescent * 1e6}] [expr {$peak * 1e6}] $corner]
+    }
+}
+
+proc blest::size::check_window {corner window} {
+    if {$window <= 0} {
+        blest::fail [format "held-voltage window is %.3f V at %s" $window $corner]
+    }
+}
+
+proc blest::size::check_degeneration {product} {
+    if {$product < 1 || $product > 3} {
+        blest::fail [format "gm x Rs/2 of the Gmf pair is %.2f, outside 1 to 3" $product]
+    }
+}
+
+# EQUATIONS (2) AND (3)
+# Vh = Iin / Gmf fills the window to the fill fraction, and the bandwidth
+# Gmf / (2 pi C) sets C.
+
+proc blest::size::transconductance {full_scale fill window} {
+    return [expr {$full_scale / ($fill * $window)}]
+}
+
+proc blest::size::hold_capacitance {gmf bandwidth parasitic} {
+    variable pi
+    return [expr {$gmf / (2 * $pi * $bandwidth) - $parasitic}]
+}
+
+proc blest::size::bandwidth {gmf capacitance} {
+    variable pi
+    return [expr {$gmf / (2 * $pi * $capacitance)}]
+}
+
+# Split-tail degeneration: Gmf = 1 / (Rs/2 + 1/gm).
+proc blest::size::degeneration {gmf gm} {
+    return [expr {2.0 * (1.0 / $gmf - 1.0 / $gm)}]
+}
+
+proc blest::size::degenerated {gm resistance} {
+    return [expr {1.0 / ($resistance / 2.0 + 1.0 / $gm)}]
+}
+
+# Net charge that the steering switch leaves on the integrator input when it
+# opens: half of each channel charge plus the overlap charge of the full gate
+# swing, electrons from the nfet against holes from the pfet.
+proc blest::size::switch_charge {n_width n_on n_off n_overdrive p_width p_on p_off p_overdrive vdd} {
+    set n [expr {$n_width * (0.5 * $n_on * max(0.0, $n_overdrive) + 0.5 * $n_off * $vdd)}]
+    set p [expr {$p_width * (0.5 * $p_on * max(0.0, $p_overdrive) + 0.5 * $p_off * $vdd)}]
+    return [expr {$p - $n}]
+}
+
+# TABLE HELPERS
+
+proc blest::size::table {plan role corner} {
+    return [blest::table::load [blest::kit::get name] [dict get $plan $role device] $corner]
+}
+
+# Gate voltage of a device carrying a current, at its own bias.
+proc blest::size::gate {plan role corner current width vds vsb} {
+    set table [table $plan $role $corner]
+    return [blest::table::vgs_for $table [dict get $plan $role l] $vds $vsb id_w [expr {$current / $width}]]
+}
+
+# A diode-connected device: Vgs found with Vds = Vgs, by a few substitutions.
+proc blest::size::diode {plan role corner current width} {
+    set vgs 0.6
+    for {set round 0} {$round < 8} {incr round} {
+        set vgs [gate $plan $role $corner $current $width $vgs 0]
+    }
+    return $vgs
+}
+
+proc blest::size::value {plan role corner quantity vds vsb vgs} {
+    set table [table $plan $role $corner]
+    return [blest::table::at $table $quantity [dict get $plan $role l] $vds $vsb $vgs]
+}
+
+proc blest::size::width {plan role} {
+    return [expr {[dict get $plan $role w] * [dict get $plan $role nf]}]
+}
+
+# SIZING
+
+proc blest::size::design {spec plan corners passives} {
+    variable tail_factor
+    variable clock_ma
+    variable node_cap_f
+
+    set iref [expr {[dict get $spec iref_ua] * 1e-6}]
+    set full [expr {[dict get $spec full_scale_ua] * 1e-6}]
+    set peak [expr {[dict get $spec follower_peak_ua] * 1e-6}]
+    set margin [dict get $spec saturation_margin_v]
+    set fill [dict get $spec window_fill]
+    set target [expr {[dict get $spec design_bandwidth_mhz] * 1e6}]
+    set parasitic [expr {[dict get $spec parasitic_cap_pf] * 1e-12}]
+    set ratio [dict get $spec switch_pole_ratio]
+    set supply_limit [expr {[dict get $spec supply_ma] * 1e-3}]
+    set report [dict create]
+
+    # mirror currents
+    set unit [expr {$iref / [width $plan bias.pdiode]}]
+    set tail_width [dict get $plan gmf.tail w]
+    dict set plan gmf.tail nf [expr {int(ceil($tail_factor * $full / 2 / $unit / $tail_width))}]
+    set tail [expr {$unit * [width $plan gmf.tail]}]
+    dict set plan pedestal.sink nf [expr {int(round([dict get $spec pedestal_ua] / [dict get $spec iref_ua]\
+        * [width $plan bias.ref] / [dict get $plan pedestal.sink w]))}]
+    set gain_tail [expr {$unit * [width $plan integ.tail]}]
+    set sink_ratio [expr {$peak / ($gain_tail / 2) / ([dict get $plan integ.sink w] / [width $plan integ.mirror])}]
+    dict set plan integ.sink nf [expr {int(ceil($sink_ratio - 1e-9))}]
+    set quiescent [expr {$gain_tail / 2 * [width $plan integ.sink] / [width $plan integ.mirror]}]
+    set leg [expr {$unit * [width $plan bias.rileg]}]
+    set rg_leg [expr {$unit * [width $plan bias.rgleg]}]
+
+    # virtual ground: widen the reference diode until the switch has its overdrive everywhere
+    set switch_limit [dict get $spec switch_overdrive_v]
+    for {set fingers 1} {$fingers <= 64} {incr fingers} {
+        dict set plan bias.ridiode nf $fingers
+        set short {}
+        dict for {corner fields} $corners {
+            set vdd [dict get $fields vdd]
+            set vri [diode $plan bias.ridiode $corner $leg [width $plan bias.ridiode]]
+            set vth [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]
+            set overdrive [expr {$vdd - $vri - $vth}]
+            if {$overdrive < $switch_limit && ($short eq "" || $overdrive < [lindex $short 1])} {
+                set short [list $corner $overdrive]
+            }
+        }
+        if {$short eq ""} {
+            break
+        }
+    }
+    if {$short ne ""} {
+        check_overdrive {*}$short $switch_limit
+    }
+
+    # window, per corner
+    set gmf_hard Inf
+    set windows [dict create]
+    dict for {corner fields} $corners {
+        set vdd [dict get $fields vdd]
+        set vri [diode $plan bias.ridiode $corner $leg [width $plan bias.ridiode]]
+        set vrg [diode $plan bias.rgdiode $corner $rg_leg [width $plan bias.rgdiode]]
+        set vpair [gate $plan gmf.pair $corner [expr {$tail + $full / 2}] [width $plan gmf.pair] 0.45 0.3]
+        set gmf_top [expr {$vdd - $margin - $vpair}]
+        set vfollow [gate $plan integ.follower $corner [expr {$quiescent + $peak}] [width $plan integ.follower] 0.45 0.3]
+        set follower_top [expr {$vdd - 2 * $margin - $vfollow}]
+        set bottom $margin
+        set top [expr {min($gmf_top, $follower_top)}]
+
+        # the loop centres mid scale on vrg, so the window is twice the nearer edge
+        set window [expr {2 * min($top - $vrg, $vrg - $bottom)}]
+        check_window $corner $window
+        dict set windows $corner [dict create vri $vri vrg $vrg bottom $bottom gmf_top $gmf_top \
+            follower_top $follower_top window $window]
+        set gmf [transconductance $full $fill $window]
+        if {$gmf < $gmf_hard} {
+            set gmf_hard $gmf
+        }
+    }
+    set gmf_target 0.0
+    set hard_corner {}
+    dict for {corner fields} $windows {
+        set gmf [transconductance $full $fill [dict get $fields window]]
+        if {$gmf > $gmf_target} {
+            set gmf_target $gmf
+            set hard_corner $corner
+        }
+    }
+
+    # degeneration, drawn for the target at tt
+    set vpair [gate $plan gmf.pair tt $tail [width $plan gmf.pair] 0.45 0.3]
+    set gm [expr {[value $plan gmf.pair tt gm_id 0.45 0.3 $vpair] * $tail}]
+    set resistance [degeneration $gmf_target $gm]
+    check_degeneration [expr {$gm * $resistance / 2}]
+    set sheet [dict get $passives tt sheet_resistance]
+    set ends [dict get $passives tt end_resistance]
+    set resistor_width [blest::kit::get resistor width]
+    set resistor_length [expr {round(($resistance - $ends) / $sheet * $resistor_width * 100) / 100.0}]
+    dict set plan gmf.rdeg l $resistor_length
+
+    # predicted Gmf per corner; C for the design bandwidth at the lowest Gmf
+    set predicted [dict create]
+    set gmf_low Inf
+    dict for {corner fields} $corners {
+        set vpair [gate $plan gmf.pair $corner $tail [width $plan gmf.pair] 0.45 0.3]
+        set gm [expr {[value $plan gmf.pair $corner gm_id 0.45 0.3 $vpair] * $tail}]
+        set drawn [expr {[dict get $passives $corner sheet_resistance] * $resistor_length / $resistor_width\
+            + [dict get $passives $corner end_resistance]}]
+        set gmf [degenerated $gm $drawn]
+        dict set predicted $corner [dict create gm $gm rdeg $drawn gmf $gmf]
+        set gmf_low [expr {min($gmf_low, $gmf)}]
+    }
+    set unit_w [dict get $plan integ.hold w]
+    set unit_l [dict get $plan integ.hold l]
+    set units Inf
+    dict for {corner fields} $passives {
+        set dw [dict get $fields mim_dw]
+        set unit_cap [expr {[dict get $fields mim_density] * 1e-15 * ($unit_w + $dw) * ($unit_l + $dw)}]
+        set needed [hold_capacitance [dict get $predicted $corner gmf] $target $parasitic]
+        set count [expr {int(floor($needed / $unit_cap + 1e-9))}]
+        if {$count < $units} {
+            set units $count
+            set capacitance $needed
+        }
+    }
+    dict set plan integ.hold units $units
+
+    # steering switch: pfet width for the smallest worst-corner charge, never
+    # wider than the nfet, which carries the current at every corner
+    set best {}
+    set widest [expr {int(floor(2 * [width $plan steer.n]))}]
+    for {set step 1} {$step <= $widest} {incr step} {
+        set p_width [expr {0.5 * $step}]
+        set worst 0.0
+        dict for {corner fields} $corners {
+            set vdd [dict get $fields vdd]
+            set vri [dict get $windows $corner vri]
+            set charge [corner_charge $plan $corner $vdd $vri $p_width]
+            set worst [expr {max($worst, abs($charge))}]
+        }
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $p_width $worst]
+        }
+    }
+    dict set plan steer.p w [lindex $best 0]
+
+    # per-corner predictions and checks
+    dict for {corner fields} $corners {
+        set vdd [dict get $fields vdd]
+        set vri [dict get $windows $corner vri]
+        set dw [dict get $passives $corner mim_dw]
+        set hold [expr {$units * [dict get $passives $corner mim_density] * 1e-15 * ($unit_w + $dw) * ($unit_l + $dw)}]
+        set gmf [dict get $predicted $corner gmf]
+        set bandwidth [bandwidth $gmf [expr {$hold + $parasitic}]]
+
+        set vth [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]
+        set overdrive [expr {$vdd - $vri - $vth}]
+        check_overdrive $corner $overdrive $switch_limit
+        set n_current [expr {[value $plan steer.n $corner id_w 0.05 $vri [expr {$vdd - $vri}]] * [width $plan steer.n]}]
+        set conductance [expr {$n_current / 0.05}]
+        set p_overdrive [expr {$vri - [value $plan steer.p $corner vth 0.05 [expr {$vdd - $vri}] $vri]}]
+        if {$p_overdrive > 0} {
+            set conductance [expr {$conductance + [value $plan steer.p $corner id_w 0.05 [expr {$vdd - $vri}] $vri]\
+                * [width $plan steer.p] / 0.05}]
+        }
+        set pole [expr {$conductance / (2 * $blest::size::pi * $node_cap_f)}]
+        check_pole $corner $pole $bandwidth $ratio
+
+        set charge [corner_charge $plan $corner $vdd $vri [dict get $plan steer.p w]]
+        set lsb [expr {1e-6 / $gmf}]
+        set step_lsb [expr {$charge / $hold / $lsb}]
+
+        check_follower $corner $quiescent $peak
+        set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg])\
+            + 2 * $tail + 2 * $gain_tail + 2 * $quiescent + $clock_ma * 1e-3}]
+        check_supply $corner $current $supply_limit
+
+        dict set report $corner [dict merge [dict get $windows $corner] [dict get $predicted $corner] \
+            [dict create hold $hold bandwidth $bandwidth overdrive $overdrive p_overdrive $p_overdrive \
+                 pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current]]
+    }
+
+    return [dict create plan $plan report $report \
+        summary [dict create gmf_target $gmf_target hard_corner $hard_corner gmf_low $gmf_low \
+            capacitance $capacitance resistance $resistance resistor_length $resistor_length \
+            tail $tail gain_tail $gain_tail quiescent $quiescent unit $unit]]
+}
+
+proc blest::size::corner_charge {plan corner vdd vri p_width} {
+    set n_on [value $plan steer.n $corner cgg_w 0.05 $vri [expr {$vdd - $vri}]]
+    set n_off [value $plan steer.n $corner cgg_w 0.05 $vri 0]
+    set n_overdrive [expr {$vdd - $vri - [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]}]
+    set p_vsb [expr {$vdd - $vri}]
+    set p_on [value $plan steer.p $corner cgg_w 0.05 $p_vsb $vri]
+    set p_off [value $plan steer.p $corner cgg_w 0.05 $p_vsb 0]
+    set p_overdrive [expr {$vri - [value $plan steer.p $corner vth 0.05 $p_vsb $vri]}]
+    return [switch_charge [width $plan steer.n] $n_on $n_off $n_overdrive \
+        $p_width $p_on $p_off $p_overdrive $vdd]
+}
+
+# RECORD AND REPORT
+
+proc blest::size::record {kit spec plan} {
+    set devices [dict create]
+    dict for {role fields} $plan {
+        if {[dict exists $fields device]} {
+            set model [dict get [blest::kit::get devices [dict get $fields device]] model]
+            set entry [dict create model $model w [dict get $fields w] l [dict get $fields l] nf [dict get $fields nf]]
+        } elseif {[dict exists $fields resistor]} {
+            set entry [dict create model [blest::kit::get resistor model] w [blest::kit::get resistor width] \
+                l [dict get $fields l]]
+        } else {
+            set entry [dict create model [blest::kit::get capacitor model] w [dict get $fields w] \
+                l [dict get $fields l] units [dict get $fields units]]
+        }
+        dict set devices $role $entry
+    }
+    return [dict create kit $kit design [dict get $spec design] cell [dict get $spec cell] devices $devices]
+}
+
+proc blest::size::report {kit sizing} {
+    set summary [dict get $sizing summary]
+    set report [dict get $sizing report]
+    set lines [list "Blest sizing of th_pingpong on $kit" ""]
+    lappend lines [format "Gmf target %.3f mS from the window at %s; lowest predicted Gmf %.3f mS" \
+        [expr {[dict get $summary gmf_target] * 1e3}] [dict get $summary hard_corner] \
+        [expr {[dict get $summary gmf_low] * 1e3}]]
+    lappend lines [format "Rs %.0f ohm (l = %.2f um); C %.3f pF needed, %d units drawn" \
+        [dict get $summary resistance] [dict get $summary resistor_length] \
+        [expr {[dict get $summary capacitance] * 1e12}] [dict get $sizing plan integ.hold units]]
+    lappend lines [format "Gmf tails %.0f uA each, gain-stage tails %.0f uA, follower quiescent %.0f uA" \
+        [expr {[dict get $summary tail] * 1e6}] [expr {[dict get $summary gain_tail] * 1e6}] \
+        [expr {[dict get $summary quiescent] * 1e6}]] ""
+
+    lappend lines "Headroom stack (V)"
+    lappend lines [format "%-10s %6s %6s %8s %8s %8s %8s" corner vri vrg bottom gmf_top fol_top window]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %6.3f %6.3f %8.3f %8.3f %8.3f %8.3f" $corner $vri $vrg $bottom $gmf_top $follower_top $window]
+    }
+    lappend lines "" "Predicted figures"
+    lappend lines [format "%-10s %7s %7s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF bw_MHz margin idd_mA]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %7.3f %7.0f %8.3f %8.3f %8.1f %8.0f%% %8.3f" $corner [expr {$gm * 1e3}] $rdeg \
+            [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$bandwidth / 1e6}] [expr {($bandwidth / 110e6 - 1) * 100}] \
+            [expr {$supply * 1e3}]]
+    }
+    lappend lines "" "Steering switch (nfet overdrive, pfet overdrive, pole, charge balance)"
+    lappend lines [format "%-10s %8s %8s %9s %9s %9s" corner n_ov_V p_ov_V pole_MHz charge_fC step_LSB]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %8.3f %8.3f %9.0f %9.2f %9.2f" $corner $overdrive $p_overdrive \
+            [expr {$pole / 1e6}] [expr {$charge * 1e15}] $step_lsb]
+    }
+    return [join $lines \n]
+}
+
+proc blest::size::run {kit design} {
+    if {$design ne "th"} {
+        blest::fail "unknown design $design (only th)"
+    }
+    blest::kit::load $kit
+    set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
+    set corners [blest::kit::get corners]
+    set passives [dict create]
+    foreach corner [dict keys $corners] {
+        dict set passives $corner [blest::table::passives $kit $corner]
+    }
+    set sizing [design $spec [blest::kit::get th] $corners $passives]
+    set record [record $kit $spec [dict get $sizing plan]]
+    set text [report $kit $sizing]
+    set command "bin/blest size $kit $design"
+    blest::write_file [blest::record::path $kit [dict get $spec cell]] [blest::record::format $record $command]
+    blest::write_file [file join $blest::root design $kit th_pingpong.report] \
+        "# Generated by $command; regenerate it rather than edit it.\n$text\n"
+    return $text
+}

@@ -114,7 +114,7 @@ proc blest::spice::start {folder deck} {
         set ::env(SPICE_USERINIT_DIR) $folder
         set ::env(OMP_NUM_THREADS) 1
         cd $folder
-        set channel [open |[list $program -b deck.sp 2>@1 </dev/null] r]
+        set channel [open |[list $program -b deck.sp </dev/null 2>@1] r]
     } on error {message} {
         blest::fail "$folder: cannot start ngspice: $message"
     } finally {

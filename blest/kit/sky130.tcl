@@ -8,7 +8,37 @@ set kit {
         pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt type p lengths {0.35 0.5 1 2}}
     }
     resistor {model sky130_fd_pr__res_high_po_1p41 width 1.41}
-    divider  {model sky130_fd_pr__res_xhigh_po_0p69 width 0.69}
     capacitor {model sky130_fd_pr__cap_mim_m3_1}
     logic {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+
+    th {
+        bias.ref           {device nfet_01v8     w 2.5 l 1   nf 1}
+        bias.pleg          {device nfet_01v8     w 2.5 l 1   nf 1}
+        bias.pdiode        {device pfet_01v8_lvt w 4   l 1   nf 2}
+        bias.rileg         {device pfet_01v8_lvt w 4   l 1   nf 4}
+        bias.ridiode       {device nfet_01v8_lvt w 5   l 1   nf sized}
+        bias.rgleg         {device pfet_01v8_lvt w 4   l 1   nf 2}
+        bias.rgdiode       {device nfet_01v8_lvt w 10  l 0.5 nf 64}
+        pedestal.sink      {device nfet_01v8     w 4   l 1   nf 4}
+        gmf.tail           {device pfet_01v8_lvt w 10  l 1   nf sized}
+        gmf.rdeg           {resistor 1}
+        gmf.pair           {device pfet_01v8_lvt w 10  l 0.35 nf 10}
+        gmf.mirror         {device nfet_01v8_lvt w 10  l 0.5 nf 16}
+        integ.tail         {device pfet_01v8_lvt w 5   l 1   nf 8}
+        integ.pair         {device pfet_01v8_lvt w 10  l 0.5 nf 4}
+        integ.mirror       {device nfet_01v8     w 2   l 0.5 nf 2}
+        integ.follower     {device nfet_01v8_lvt w 10  l 0.5 nf 16}
+        integ.sink         {device nfet_01v8     w 4   l 0.5 nf sized}
+        integ.hold         {capacitor 1 w 10 l 10}
+        steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}
+        steer.p            {device pfet_01v8_lvt w sized l 0.35 nf 1}
+        fbsel.n            {device nfet_01v8_lvt w 5   l 0.15 nf 4}
+        fbsel.p            {device pfet_01v8_lvt w 5   l 0.35 nf 1}
+        outsel.n           {device nfet_01v8_lvt w 5   l 0.15 nf 4}
+        outsel.p           {device pfet_01v8_lvt w 5   l 0.35 nf 1}
+        clock.inv_n        {device nfet_01v8     w 1   l 0.15 nf 1}
+        clock.inv_p        {device pfet_01v8     w 2   l 0.15 nf 1}
+        clock.nor_n        {device nfet_01v8     w 1   l 0.15 nf 1}
+        clock.nor_p        {device pfet_01v8     w 4   l 0.15 nf 1}
+    }
 }

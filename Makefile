@@ -1,0 +1,39 @@
+KIT ?= sky130
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF_CONFIGS = signoff/th-$(KIT).toml
+
+.PHONY: all tables size netlist decks layout signoff test check pending
+
+all: tables size netlist decks layout
+
+tables:
+	bin/blest sweep $(KIT)
+
+size: tables
+	bin/blest size $(KIT) th
+
+netlist: size
+	bin/blest netlist $(KIT) th
+
+decks:
+	bin/blest decks $(KIT)
+
+layout: netlist
+	BLEST_KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/th_pingpong.tcl </dev/null
+
+# Each sign-off run prints its duration, so the CI budget can be watched.
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config; status=$$?; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+test:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test all signoff pending

@@ -1,0 +1,692 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists env(BLEST_ROOT)]} {
+    set root $env(BLEST_ROOT)
+}
+set kit_name sky130
+if {[info exists env(BLEST_KIT)]} {
+    set kit_name $env(BLEST_KIT)
+}
+lappend auto_path $root
+
+namespace eval floor {
+    variable record {}
+    variable top th_pingpong
+    variable built {}                               ;# device abstracts by cell name
+    variable ports {iin iref out clk vdd vss}
+    variable probes {vh_a vh_b ga gb trk_a trk_b}
+    variable wide {vdd vss}                         ;# double tracks and trunks
+}
+
+# PIECES
+# A piece is one drawn cell in a row: its abstract, the net on each pin and
+# the offset of each pin's vertical stub from the piece centre.
+
+proc floor::cell_name {role fingers} {
+    return th_[string map {. _} $role]_$fingers
+}
+
+proc floor::mos {role fingers nets} {
+    variable record
+    variable built
+    set device [blest::record::device $record $role]
+    set cell [cell_name $role $fingers]
+    set pitch [kit::rule stub_pitch]
+    if {![dict exists $built $cell]} {
+        dict set built $cell [kit::mos $cell [dict get $device model] [dict get $device w] \
+            [dict get $device l] $fingers [expr {2 * $pitch + 0.8}]]
+    }
+    return [dict create abstract [dict get $built $cell] nets $nets \
+        stubs [dict create s [expr {-$pitch}] d 0 g $pitch]]
+}
+
+proc floor::resistor {role nets} {
+    variable record
+    variable built
+    set device [blest::record::device $record $role]
+    set cell [cell_name $role 1]
+    if {![dict exists $built $cell]} {
+        dict set built $cell [kit::resistor $cell [dict get $device model] \
+            [dict get $device w] [dict get $device l]]
+    }
+    set half [expr {[kit::rule stub_pitch] / 2.0}]
+    return [dict create abstract [dict get $built $cell] nets $nets \
+        stubs [dict create p $half m [expr {-$half}]]]
+}
+
+# Dummy with every pin on the net that holds it off.
+proc floor::dummy {role} {
+    variable record
+    foreach row [blest::floorplan::integrator_rows $record] {
+        if {[dict get $row role] eq $role} {
+            set net [blest::floorplan::dummy_net [dict get $row model]]
+            return [mos $role [dict get $row nf] [pins $net $net $net]]
+        }
+    }
+    error "no dummy for $role"
+}
+
+proc floor::pins {drain gate source} {
+    return [dict create d $drain g $gate s $source]
+}
+
+proc floor::fingers {role} {
+    variable record
+    return [dict get [blest::record::device $record $role] nf]
+}
+
+# Fingers of a device split in two halves for interleaving.
+proc floor::halves {role} {
+    set nf [fingers $role]
+    if {$nf < 2} {
+        return [list $nf]
+    }
+    set first [expr {($nf + 1) / 2}]
+    return [list $first [expr {$nf - $first}]]
+}
+
+# ABBA group: first halves of A then B, second halves mirrored.  devices maps
+# each channel to its list of pin dictionaries, one per device.
+proc floor::interleave {role devices {dummies 0}} {
+    set halves [halves $role]
+    set pieces {}
+    if {$dummies} {
+        lappend pieces [dummy $role]
+    }
+    foreach channel {A B} {
+        foreach nets [dict get $devices $channel] {
+            lappend pieces [mos $role [lindex $halves 0] $nets]
+        }
+    }
+    if {[llength $halves] > 1} {
+        foreach channel {B A} {
+            foreach nets [lreverse [dict get $devices $channel]] {
+                lappend pieces [mos $role [lindex $halves 1] $nets]
+            }
+        }
+    }
+    if {$dummies} {
+        lappend pieces [dummy $role]
+    }
+    return $pieces
+}
+
+# GMF
+proc floor::gmf_n {} {
+    set mirror [dict create \
+        A [list [pins gmf.dd gmf.dd vss]] \
+        B [list [pins iin gmf.dd vss]]]
+    return [interleave gmf.mirror $mirror]
+}
+
+proc floor::gmf_p {} {
+    set tail [dict create \
+        A [list [pins gmf.s1 vbp vdd]] \
+        B [list [pins gmf.s2 vbp vdd]]]
+    set pair [dict create \
+        A [list [pins gmf.dd fb gmf.s1]] \
+        B [list [pins iin vrg gmf.s2]]]
+    return [concat [interleave gmf.tail $tail] [interleave gmf.pair $pair]]
+}
+
+proc floor::gmf_resistor {} {
+    return [list [resistor gmf.rdeg [dict create p gmf.s1 m gmf.s2]]]
+}
+
+# INTEGRATORS
+# Both instances share every row; nets inside integrator A carry the prefix ia.
+proc floor::integrator_nets {role} {
+    set result {}
+    foreach channel {A B} prefix {ia ib} input {ga gb} output {vh_a vh_b} {
+        switch -- $role {
+            integ.tail {
+                set devices [list [pins $prefix.s vbp vdd]]
+            }
+            integ.pair {
+                set devices [list [pins $prefix.o $input $prefix.s] [pins $prefix.d vri $prefix.s]]
+            }
+            integ.mirror {
+                set devices [list [pins $prefix.o $prefix.d vss] [pins $prefix.d $prefix.d vss]]
+            }
+            integ.follower {
+                set devices [list [pins vdd $prefix.o $output]]
+            }
+            integ.sink {
+                set devices [list [pins $output $prefix.d vss]]
+            }
+            default {
+                error "no drawing for integrator role $role"
+            }
+        }
+        dict set result $channel $devices
+    }
+    return $result
+}
+
+proc floor::integrator {role} {
+    return [interleave $role [integrator_nets $role] 1]
+}
+
+# BIAS AND PEDESTAL
+proc floor::bias_n {} {
+    return [list \
+        [mos bias.ref [fingers bias.ref] [pins iref iref vss]] \
+        [mos bias.pleg [fingers bias.pleg] [pins vbp iref vss]] \
+        [mos bias.ridiode [fingers bias.ridiode] [pins vri vri vss]] \
+        [mos bias.rgdiode [fingers bias.rgdiode] [pins vrg vrg vss]] \
+        [mos pedestal.sink [fingers pedestal.sink] [pins iin iref vss]]]
+}
+
+proc floor::bias_p {} {
+    return [list \
+        [mos bias.pdiode [fingers bias.pdiode] [pins vbp vbp vdd]] \
+        [mos bias.rileg [fingers bias.rileg] [pins vri vbp vdd]] \
+        [mos bias.rgleg [fingers bias.rgleg] [pins vrg vbp vdd]]]
+}
+
+# SWITCHES
+proc floor::switches {type} {
+    set list {
+        steer  iin  ga  trk_a trk_a_n
+        steer  iin  gb  trk_b trk_b_n
+        fbsel  vh_a fb  trk_a trk_a_n
+        fbsel  vh_b fb  trk_b trk_b_n
+        outsel vh_a out trk_b trk_b_n
+        outsel vh_b out trk_a trk_a_n
+    }
+    set pieces {}
+    foreach {block a b on off} $list {
+        set role $block.$type
+        if {$type eq "n"} {
+            lappend pieces [mos $role [fingers $role] [pins $a $on $b]]
+        } else {
+            lappend pieces [mos $role [fingers $role] [pins $a $off $b]]
+        }
+    }
+    return $pieces
+}
+
+# CLOCK PHASES
+# Nets inside the generator carry the prefix ck; the phases are top nets.
+proc floor::clock {type} {
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set pieces {}
+    set role clock.inv_$type
+    foreach {in out} {clk ck.clk_n ck.a1 trk_a_n trk_a_n trk_a ck.b1 trk_b_n trk_b_n trk_b} {
+        lappend pieces [mos $role [fingers $role] [pins $out $in $rail]]
+    }
+    set role clock.nor_$type
+    foreach {name left right out} {a ck.clk_n trk_b ck.a1 b clk trk_a ck.b1} {
+        if {$type eq "n"} {
+            lappend pieces [mos $role [fingers $role] [pins $out $left vss]]
+            lappend pieces [mos $role [fingers $role] [pins $out $right vss]]
+        } else {
+            lappend pieces [mos $role [fingers $role] [pins ck.${name}m $left vdd]]
+            lappend pieces [mos $role [fingers $role] [pins $out $right ck.${name}m]]
+        }
+    }
+    return $pieces
+}
+
+# HOLD CAPACITOR ARRAY
+# Every inner column belongs to one channel.  Its top plates join on a strap
+# over the column and its bottom plates along the end strips, lifted to the
+# strap level at the top unit.  Both straps cross the top dummy row on the
+# strap level and come down to the vertical routing level above the array.
+proc floor::hold_array {} {
+    variable record
+    set array [blest::floorplan::hold_array $record]
+    set rows [dict get $array rows]
+    set cols [dict get $array cols]
+    set spares [dict get $array spares]
+    set unit [kit::mim th_hold_unit [dict get $array w] [dict get $array l]]
+    lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
+    lassign [dict get $unit plate] px1 py1 px2 py2
+    lassign [dict get $unit strip] sx1 sy1 sx2 sy2
+    set plate_level [dict get $unit level]
+    set strap_level [expr {$plate_level + 1}]
+    set route_level [kit::rule vertical]
+    set gap [kit::rule mim_gap]
+    set pitch_x [expr {$ux2 - $ux1 + $gap}]
+    set pitch_y [expr {$uy2 - $uy1 + $gap}]
+    set plate_x [expr {($px1 + $px2) / 2.0}]
+    set strip_x [expr {($sx1 + $sx2) / 2.0}]
+    set all_rows [expr {$rows + 2}]
+    set all_cols [expr {$cols + 2}]
+
+    set dummy {}
+    for {set row 0} {$row < $all_rows} {incr row} {
+        for {set col 0} {$col < $all_cols} {incr col} {
+            set inner [expr {$row > 0 && $row <= $rows && $col > 0 && $col <= $cols}]
+            if {!$inner || [list [expr {$row - 1}] [expr {$col - 1}]] in $spares} {
+                dict set dummy $row,$col 1
+            }
+        }
+    }
+
+    # units, with dummy plates tied together and to their dummy neighbours
+    kit::open_cell th_hold_array
+    set origin_x [expr {-$ux1}]
+    set origin_y [expr {-$uy1}]
+    for {set row 0} {$row < $all_rows} {incr row} {
+        for {set col 0} {$col < $all_cols} {incr col} {
+            set x [expr {$origin_x + $col * $pitch_x}]
+            set y [expr {$origin_y + $row * $pitch_y}]
+            kit::place th_hold_unit $x $y
+            if {![dict exists $dummy $row,$col]} {
+                continue
+            }
+            kit::rect $plate_level [expr {$x + $px2 - 0.5}] [expr {$y - 0.5}] \
+                [expr {$x + $strip_x}] [expr {$y + 0.5}]
+            if {[dict exists $dummy $row,[expr {$col + 1}]]} {
+                kit::rect $plate_level [expr {$x + $strip_x}] [expr {$y - 0.5}] \
+                    [expr {$x + $pitch_x + $px1 + 0.5}] [expr {$y + 0.5}]
+            }
+            if {[dict exists $dummy [expr {$row + 1}],$col]} {
+                kit::rect $plate_level [expr {$x + $strip_x - 0.2}] [expr {$y + $sy1}] \
+                    [expr {$x + $strip_x + 0.2}] [expr {$y + $pitch_y + $sy2}]
+            }
+        }
+    }
+
+    set exit_y [expr {$origin_y + ($all_rows - 1) * $pitch_y + $uy2 + 1.5}]
+    set strap [expr {[kit::rule strap_width] / 2.0}]
+    set pins {}
+    foreach channel [dict get $array pattern] col [lsearch -all [dict get $array pattern] *] {
+        set x [expr {$origin_x + ($col + 1) * $pitch_x}]
+        set active {}
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[list $row $col] ni $spares} {
+                lappend active [expr {$origin_y + ($row + 1) * $pitch_y}]
+            }
+        }
+        set low [lindex $active 0]
+        set high [lindex $active end]
+        set suffix [string tolower $channel]
+
+        # top plates
+        set xp [expr {$x + $plate_x}]
+        kit::rect $strap_level [expr {$xp - $strap}] [expr {$low - 1.0}] [expr {$xp + $strap}] $exit_y
+        foreach y $active {
+            kit::via_stack $xp $y $plate_level $strap_level
+        }
+        kit::via_stack $xp $exit_y $route_level $strap_level
+        lappend pins [list g$suffix $route_level $xp $exit_y]
+
+        # bottom plates
+        set xs [expr {$x + $strip_x}]
+        kit::rect $plate_level [expr {$xs - 0.2}] [expr {$low + $sy1}] [expr {$xs + 0.2}] [expr {$high + $sy2}]
+        kit::via_stack $xs $high $plate_level $strap_level
+        kit::rect $strap_level [expr {$xs - $strap}] [expr {$high - 1.0}] [expr {$xs + $strap}] $exit_y
+        kit::via_stack $xs $exit_y $route_level $strap_level
+        lappend pins [list vh_$suffix $route_level $xs $exit_y]
+    }
+
+    # dummies to vss from the top left unit
+    set x [expr {$origin_x + $plate_x}]
+    set y [expr {$origin_y + ($all_rows - 1) * $pitch_y}]
+    kit::rect $plate_level [expr {$x - 0.5}] $y [expr {$x + 0.5}] $exit_y
+    kit::via_stack $x $exit_y $route_level $plate_level
+    lappend pins [list vss $route_level $x $exit_y]
+
+    lassign [kit::cell_box] x1 y1 x2 y2
+    return [dict create type c placed [list [list th_hold_array 0 0]] width $x2 height $y2 \
+        pins [lmap pin $pins {
+            lassign $pin net layer x y
+            dict create net $net layer $layer x $x y $y bar {}
+        }]]
+}
+
+# ROWS
+# A row holds pieces of one device type from x = 0 rightwards, over a tap
+# strip along its bottom, and routes into the channel just above it.
+
+proc floor::rows {} {
+    variable record
+    set rows [list \
+        [dict create type n pieces [concat [gmf_n] [integrator integ.follower]]] \
+        [dict create type n pieces [concat [integrator integ.sink] [integrator integ.mirror]]] \
+        [dict create type n pieces [concat [bias_n] [switches n] [gmf_resistor]]] \
+        [dict create type n pieces [clock n]] \
+        [dict create type p pieces [gmf_p]] \
+        [dict create type p pieces [concat [integrator integ.pair] [integrator integ.tail]]] \
+        [dict create type p pieces [concat [bias_p] [switches p] [clock p]]]]
+
+    # every integrator role that the netlist gives dummies must have a row here
+    set drawn {integ.follower integ.sink integ.mirror integ.pair integ.tail}
+    foreach row [blest::floorplan::integrator_rows $record] {
+        if {[dict get $row role] ni $drawn} {
+            error "integrator role [dict get $row role] has no row in the floorplan"
+        }
+    }
+    return $rows
+}
+
+# Cells, pin positions and size of a row, relative to its origin.
+proc floor::lay_row {row} {
+    set gap [kit::rule device_gap]
+    set base [expr {[kit::rule tap_width] + 0.6}]
+    set x $gap
+    set height 0
+    set placed {}
+    set pins {}
+    foreach piece [dict get $row pieces] {
+        set abstract [dict get $piece abstract]
+        lassign [dict get $abstract bbox] x1 y1 x2 y2
+        set width [expr {max($x2 - $x1, 2 * [kit::rule stub_pitch] + 0.8)}]
+        set center [expr {$x + $width / 2.0}]
+        set origin_x [expr {$center - ($x1 + $x2) / 2.0}]
+        set origin_y [expr {$base - $y1}]
+        lappend placed [list [dict get $abstract cell] $origin_x $origin_y]
+        dict for {pin net} [dict get $piece nets] {
+            lassign [dict get $abstract pins $pin] layer bx1 by1 bx2 by2 y
+            lappend pins [dict create net $net layer $layer \
+                x [expr {$center + [dict get $piece stubs $pin]}] y [expr {$origin_y + $y}] \
+                bar [list [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}] \
+                          [expr {$origin_x + $bx2}] [expr {$origin_y + $by2}]]]
+        }
+        set height [expr {max($height, $base + $y2 - $y1)}]
+        set x [expr {$x + $width + $gap}]
+    }
+    return [dict create type [dict get $row type] placed $placed pins $pins width $x height $height]
+}
+
+# CHANNELS AND TRUNKS
+# Horizontal tracks run in the channel above each row.  A net found in more
+# than one channel also gets a vertical trunk left of the rows, and its
+# tracks reach out to it.
+
+proc floor::slots {net} {
+    variable wide
+    return [expr {$net in $wide ? 2 : 1}]
+}
+
+proc floor::trunks {rows} {
+    set seen {}
+    foreach row $rows {
+        foreach net [lsort -unique [lmap pin [dict get $row pins] {dict get $pin net}]] {
+            dict lappend seen $net 1
+        }
+    }
+    set pitch [kit::rule stub_pitch]
+    set trunks {}
+    set count 0
+    foreach net [lsort [dict keys $seen]] {
+        if {[llength [dict get $seen $net]] > 1 || $net in {vdd vss}} {
+            set slots [slots $net]
+            dict set trunks $net [expr {-1.5 - ($count + ($slots - 1) / 2.0) * $pitch}]
+            incr count $slots
+        }
+    }
+    return [dict create x $trunks left [expr {-1.5 - $count * $pitch}]]
+}
+
+# Left-edge track assignment: a net takes the lowest free track (two for a
+# wide net) whose last span ends short of its own.
+proc floor::tracks {pins trunks} {
+    set spans {}
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        if {[dict exists $trunks $net]} {
+            lassign $span low high
+            dict set spans $net [list [expr {min($low, [dict get $trunks $net])}] $high]
+        }
+    }
+
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    set ends {}
+    set result {}
+    set margin 0.8
+    foreach item $order {
+        set net [lindex $item 0]
+        set slots [slots $net]
+        lassign [dict get $spans $net] low high
+        for {set track 0} {1} {incr track} {
+            set free 1
+            foreach end [lrange $ends $track [expr {$track + $slots - 1}]] {
+                if {$end + $margin >= $low} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        for {set index $track} {$index < $track + $slots} {incr index} {
+            if {$index < [llength $ends]} {
+                lset ends $index $high
+            } else {
+                lappend ends $high
+            }
+        }
+        dict set result $net [list $track $low $high]
+    }
+    return [dict create tracks $result count [llength $ends]]
+}
+
+# Moves the bottom row left under the trunks, as far as its stubs stay clear
+# of the trunks that start in its channel.
+proc floor::slide {row trunks left} {
+    set pitch [kit::rule stub_pitch]
+    set nets [lsort -unique [lmap pin [dict get $row pins] {dict get $pin net}]]
+    for {set shift [expr {$left - [lindex [dict get $row placed] 0 1]}]} {$shift < 0} \
+            {set shift [expr {$shift + 0.1}]} {
+        set clear 1
+        foreach pin [dict get $row pins] {
+            foreach net $nets {
+                if {![dict exists $trunks $net] || $net eq [dict get $pin net]} {
+                    continue
+                }
+                set reach [expr {$pitch * (1 + ([slots $net] - 1) / 2.0)}]
+                if {abs([dict get $pin x] + $shift - [dict get $trunks $net]) < $reach} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            break
+        }
+    }
+    set shift [expr {min($shift, 0)}]
+    dict set row placed [lmap item [dict get $row placed] {
+        lassign $item cell x y
+        list $cell [expr {$x + $shift}] $y
+    }]
+    dict set row pins [lmap pin [dict get $row pins] {
+        dict set pin x [expr {[dict get $pin x] + $shift}]
+    }]
+    dict set row width [expr {[dict get $row width] + $shift}]
+    return $row
+}
+
+# Row origins and channels from the bottom up.
+proc floor::stack {rows trunks} {
+    set pitch [kit::rule track_pitch]
+    set gap [kit::rule row_gap]
+    set y 0
+    set stacked {}
+    foreach row $rows {
+        set channel [tracks [dict get $row pins] $trunks]
+        set channel_y [expr {$y + [dict get $row height] + $gap + 0.4}]
+        set top [expr {$channel_y + [dict get $channel count] * $pitch}]
+        lappend stacked [dict merge $row [dict create y $y channel_y $channel_y top $top \
+            tracks [dict get $channel tracks]]]
+        set y [expr {$top + $gap}]
+    }
+    return $stacked
+}
+
+# DRAWING
+# Returns the y of every via on a trunk, by net, and the label places of
+# the nets that have no trunk.
+proc floor::draw_row {row trunks} {
+    set horizontal [kit::rule horizontal]
+    set vertical [kit::rule vertical]
+    set pitch [kit::rule track_pitch]
+    set row_y [dict get $row y]
+    set channel_y [dict get $row channel_y]
+    set tracks [dict get $row tracks]
+    foreach item [dict get $row placed] {
+        lassign $item cell x y
+        kit::place $cell $x [expr {$row_y + $y}]
+    }
+
+    # stubs
+    set half [expr {[kit::rule stub_width] / 2.0}]
+    foreach pin [dict get $row pins] {
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        set y [expr {$row_y + [dict get $pin y]}]
+        set track_y [expr {$channel_y + [lindex [dict get $tracks $net] 0] * $pitch}]
+        set layer [dict get $pin layer]
+        set bar [dict get $pin bar]
+        if {$bar ne ""} {
+            lassign $bar bx1 by1 bx2 by2
+            if {$x < $bx1 || $x > $bx2} {
+                set jog [kit::via_pad $layer]
+                kit::rect $layer [expr {min($x, $bx1 + 0.1)}] [expr {$y - $jog}] \
+                    [expr {max($x, $bx2 - 0.1)}] [expr {$y + $jog}]
+            }
+        }
+        if {$layer < $vertical} {
+            kit::via_stack $x $y $layer $vertical
+        }
+        kit::rect $vertical [expr {$x - $half}] $y [expr {$x + $half}] $track_y
+        kit::via_stack $x $track_y $horizontal $vertical
+    }
+
+    # tracks
+    set half [expr {[kit::rule track_width] / 2.0}]
+    set vias {}
+    set labels {}
+    dict for {net track} $tracks {
+        lassign $track index low high
+        set y [expr {$channel_y + $index * $pitch}]
+        set extra [expr {([slots $net] - 1) * $pitch}]
+        kit::rect $horizontal [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] \
+            [expr {$y + $half + $extra}]
+        if {[dict exists $trunks $net]} {
+            kit::via_stack [dict get $trunks $net] $y $horizontal $vertical
+            dict lappend vias $net $y
+        } else {
+            dict set labels $net [list $horizontal [expr {($low + $high) / 2.0}] $y]
+        }
+    }
+    return [dict create vias $vias labels $labels]
+}
+
+proc floor::build {} {
+    variable top
+    variable ports
+    variable probes
+
+    set rows [list [hold_array]]
+    foreach row [rows] {
+        lappend rows [lay_row $row]
+    }
+    set trunk [trunks $rows]
+    set trunks [dict get $trunk x]
+    lset rows 0 [slide [lindex $rows 0] $trunks [expr {[dict get $trunk left] - 1.0}]]
+    set rows [stack $rows $trunks]
+    set right [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
+
+    load $top
+    select top cell
+    erase *
+    select clear
+
+    set vias {}
+    set labels {}
+    foreach row $rows {
+        set drawn [draw_row $row $trunks]
+        dict for {net list} [dict get $drawn vias] {
+            dict lappend vias $net {*}$list
+        }
+        set labels [dict merge $labels [dict get $drawn labels]]
+    }
+
+    # wells and rings
+    set margin [kit::rule well_margin]
+    set ring [kit::rule ring_width]
+    set left [expr {[dict get $trunk left] - 1.0}]
+    set prows [lsearch -all -inline -index 1 [lmap row $rows {list $row [dict get $row type]}] p]
+    set well_x1 [expr {$left - $margin}]
+    set well_x2 [expr {$right + 1.0 + $margin}]
+    set well_y1 [expr {[dict get [lindex $prows 0 0] y] - $margin - $ring}]
+    set well_y2 [expr {[dict get [lindex $prows end 0] top] + $margin}]
+    kit::well_ring $well_x1 $well_y1 $well_x2 $well_y2
+    set guard_x1 [expr {$well_x1 - 1.5 - $ring}]
+    set guard_x2 [expr {$well_x2 + 1.5 + $ring}]
+    set guard_y1 [expr {-1.5 - $ring}]
+    set guard_y2 [expr {$well_y2 + 1.5 + $ring}]
+    kit::guard_ring $guard_x1 $guard_y1 $guard_x2 $guard_y2
+
+    # row taps, tied to the rails where they cross the trunks
+    # The p strips run into the left side of the guard ring, and that is the
+    # only tie of the ring to vss.
+    foreach row $rows {
+        set y1 [dict get $row y]
+        set y2 [expr {$y1 + [kit::rule tap_width]}]
+        switch -- [dict get $row type] {
+            n {
+                kit::tap p $guard_x1 $y1 [dict get $row width] $y2
+                set rail vss
+            }
+            p {
+                kit::tap n [expr {$well_x1 + 0.4}] $y1 [expr {$well_x2 - 0.4}] $y2
+                set rail vdd
+            }
+            default {
+                continue
+            }
+        }
+        set y [expr {($y1 + $y2) / 2.0}]
+        kit::via_stack [dict get $trunks $rail] $y 1 [kit::rule vertical]
+        dict lappend vias $rail $y
+    }
+
+    # trunks
+    set pitch [kit::rule stub_pitch]
+    dict for {net x} $trunks {
+        set half [expr {([kit::rule stub_width] + ([slots $net] - 1) * $pitch) / 2.0}]
+        set list [lsort -real [dict get $vias $net]]
+        set low [lindex $list 0]
+        set high [lindex $list end]
+        kit::rect [kit::rule vertical] [expr {$x - $half}] [expr {$low - 0.25}] \
+            [expr {$x + $half}] [expr {$high + 0.25}]
+        dict set labels $net [list [kit::rule vertical] $x [expr {($low + $high) / 2.0 + 0.5}]]
+    }
+
+    foreach net [concat $ports $probes] {
+        lassign [dict get $labels $net] layer x y
+        kit::label $net $layer $x $y [expr {$net in $ports}]
+    }
+
+    set path [file join $::root build $::kit_name th_pingpong.gds]
+    file mkdir [file dirname $path]
+    kit::write $top $path
+    lassign [kit::cell_box] x1 y1 x2 y2
+    puts [format "wrote %s, %.1f x %.1f um, %.0f um2" $path [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [expr {($x2 - $x1) * ($y2 - $y1)}]]
+}
+
+drc off
+if {[catch {
+    package require blest
+    source [file join $root layout kit $kit_name.tcl]
+    set floor::record [blest::record::load $kit_name th_pingpong]
+    floor::build
+} message]} {
+    puts stderr "th_pingpong: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,191 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set auto_path [linsert $auto_path 0 [file dirname $here]]
+package require blest
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+proc near {value expected {tolerance 1e-6}} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# HAND CALCULATIONS
+# Gmf = 256 uA / (0.8 x 0.242 V) = 1.32231 mS
+# C = 1.26 mS / (2 pi 125 MHz) - 0.1 pF = 1.60428 pF - 0.1 pF = 1.50428 pF
+# Rs = 2 (1/1.32231 mS - 1/3.155 mS) = 2 (756.25 - 316.96) = 878.59 ohm
+# switch: nfet 10 um (0.5 x 1.5 fF/um x 0.3 V + 0.5 x 0.8 fF/um x 1.8 V) = 9.45 fC,
+#   pfet 4 um (0.5 x 1.2 fF/um x 0.1 V + 0.5 x 0.9 fF/um x 1.8 V) = 3.48 fC, net -5.97 fC
+
+test size-1.1 {Gmf from the window} -body {
+    near [blest::size::transconductance 256e-6 0.8 0.242] 1.32231e-3 1e-5
+} -result 1
+
+test size-1.2 {hold capacitance from Gmf and the design bandwidth} -body {
+    near [blest::size::hold_capacitance 1.26e-3 125e6 0.1e-12] 1.50428e-12 1e-5
+} -result 1
+
+test size-1.3 {degeneration resistor and back} -body {
+    set resistance [blest::size::degeneration 1.32231e-3 3.155e-3]
+    list [near $resistance 878.59 1e-4] [near [blest::size::degenerated 3.155e-3 $resistance] 1.32231e-3 1e-6]
+} -result {1 1}
+
+test size-1.4 {switch charge, nfet against pfet} -body {
+    near [blest::size::switch_charge 10 1.5e-15 0.8e-15 0.3 4 1.2e-15 0.9e-15 0.1 1.8] -5.97e-15 1e-6
+} -result 1
+
+test size-1.5 {a pfet without overdrive adds only its overlap charge} -body {
+    near [blest::size::switch_charge 10 1.5e-15 0.8e-15 0.3 4 1.2e-15 0.9e-15 -0.2 1.8] -6.21e-15 1e-6
+} -result 1
+
+test size-1.6 {the bandwidth falls when C doubles} -body {
+    set single [blest::size::bandwidth 1.3e-3 1.5e-12]
+    set double [blest::size::bandwidth 1.3e-3 3e-12]
+    list [near $single 137.934e6 1e-4] [near [expr {$single / $double}] 2.0]
+} -result {1 1}
+
+# BOUNDS, A CASE ON EACH SIDE
+
+test size-2.1 {switch overdrive just under 0.25 V fails and names the corner} -body {
+    failure {blest::size::check_overdrive slow_cold 0.249 0.25}
+} -result {BLEST {switch overdrive 0.249 V is under 0.250 V at slow_cold}}
+
+test size-2.2 {switch overdrive just over 0.25 V passes} -body {
+    blest::size::check_overdrive slow_cold 0.251 0.25
+} -result {}
+
+test size-2.3 {switch pole just under three times the bandwidth fails} -body {
+    failure {blest::size::check_pole fast_hot 374.9e6 125e6 3}
+} -result {BLEST {switch pole 375 MHz is under 3 x the 125 MHz bandwidth at fast_hot}}
+
+test size-2.4 {switch pole just over three times the bandwidth passes} -body {
+    blest::size::check_pole fast_hot 375.1e6 125e6 3
+} -result {}
+
+test size-2.5 {supply current just past 2 mA fails} -body {
+    failure {blest::size::check_supply fast_hot 2.001e-3 2e-3}
+} -result {BLEST {supply current 2.001 mA is over 2.000 mA at fast_hot}}
+
+test size-2.6 {supply current just under 2 mA passes} -body {
+    blest::size::check_supply fast_hot 1.999e-3 2e-3
+} -result {}
+
+test size-2.7 {follower quiescent current just under the peak fails} -body {
+    failure {blest::size::check_follower slow_cold 255e-6 256e-6}
+} -result {BLEST {follower quiescent current 255 uA is under the 256 uA peak at slow_cold}}
+
+test size-2.8 {follower quiescent current just over the peak passes} -body {
+    blest::size::check_follower slow_cold 257e-6 256e-6
+} -result {}
+
+test size-2.9 {degeneration outside 1 to 3 fails on both sides} -body {
+    list [failure {blest::size::check_degeneration 0.99}] [failure {blest::size::check_degeneration 3.01}] \
+        [blest::size::check_degeneration 2]
+} -result {{BLEST {gm x Rs/2 of the Gmf pair is 0.99, outside 1 to 3}} {BLEST {gm x Rs/2 of the Gmf pair is 3.01, outside 1 to 3}} {}}
+
+test size-2.10 {an empty window fails} -body {
+    failure {blest::size::check_window tt -0.01}
+} -result {BLEST {held-voltage window is -0.010 V at tt}}
+
+# WHOLE SIZING ON THE SWEPT TABLES
+# These read build/sky130/tables, which `make` writes before the tests run;
+# without them the look-up fails, and so does the test.
+
+blest::kit::load sky130
+set spec [blest::load_data [file join [file dirname $here] spec th.tcl] spec]
+set corners [blest::kit::get corners]
+set passives [dict create]
+foreach corner [dict keys $corners] {
+    dict set passives $corner [blest::table::passives sky130 $corner]
+}
+set sizing [blest::size::design $spec [blest::kit::get th] $corners $passives]
+
+proc reversed {dictionary} {
+    set result [dict create]
+    foreach key [lreverse [dict keys $dictionary]] {
+        dict set result $key [dict get $dictionary $key]
+    }
+    return $result
+}
+
+test size-3.1 {Gmf target is the hand formula at the narrowest window} -body {
+    set narrowest Inf
+    dict for {corner fields} [dict get $sizing report] {
+        set narrowest [expr {min($narrowest, [dict get $fields window])}]
+    }
+    near [dict get $sizing summary gmf_target] [expr {256e-6 / (0.8 * $narrowest)}] 1e-9
+} -result 1
+
+test size-3.2 {hold units are the largest count that keeps 125 MHz at every corner} -body {
+    set units [dict get $sizing plan integ.hold units]
+    set ok 1
+    dict for {corner fields} [dict get $sizing report] {
+        set unit [expr {[dict get $fields hold] / $units}]
+        set bandwidth [blest::size::bandwidth [dict get $fields gmf] [expr {$unit * $units + 0.1e-12}]]
+        if {$bandwidth < 125e6} {
+            set ok 0
+        }
+    }
+    set fewest Inf
+    dict for {corner fields} [dict get $sizing report] {
+        set unit [expr {[dict get $fields hold] / $units}]
+        set needed [blest::size::hold_capacitance [dict get $fields gmf] 125e6 0.1e-12]
+        set fewest [expr {min($fewest, int(floor($needed / $unit + 1e-9)))}]
+    }
+    list $ok [expr {$units == $fewest}]
+} -result {1 1}
+
+test size-3.3 {the pfet width is a local minimum of the worst-corner charge} -body {
+    set plan [dict get $sizing plan]
+    set chosen [dict get $plan steer.p w]
+    set worst {}
+    foreach width [list [expr {$chosen - 0.5}] $chosen] {
+        if {$width <= 0} {
+            lappend worst Inf
+            continue
+        }
+        set value 0.0
+        dict for {corner fields} $corners {
+            set vri [dict get $sizing report $corner vri]
+            set charge [blest::size::corner_charge $plan $corner [dict get $fields vdd] $vri $width]
+            set value [expr {max($value, abs($charge))}]
+        }
+        lappend worst $value
+    }
+    expr {[lindex $worst 1] <= [lindex $worst 0]}
+} -result 1
+
+test size-3.4 {corners in the other order give the same sizing} -body {
+    set other [blest::size::design $spec [blest::kit::get th] [reversed $corners] [reversed $passives]]
+    expr {[dict get $other plan] eq [dict get $sizing plan]}
+} -result 1
+
+test size-3.5 {every corner reports its charge balance} -body {
+    lsort [dict keys [dict get $sizing report]]
+} -result {fast_hot slow_cold tt}
+
+test size-3.6 {a supply limit under the predicted current stops the sizing} -body {
+    set tight [dict replace $spec supply_ma 1.7]
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
+} -match regexp -result {^supply current 1\.\d+ mA is over 1\.700 mA at (tt|slow_cold|fast_hot)$}
+
+test size-3.7 {an overdrive bound no reference diode can meet stops the sizing} -body {
+    set tight [dict replace $spec switch_overdrive_v 1.5]
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
+} -match regexp -result {^switch overdrive -?\d\.\d+ V is under 1\.500 V at (tt|slow_cold|fast_hot)$}
+
+test size-3.8 {the kit nokit fails} -body {
+    failure {blest::size::run nokit th}
+} -result {BLEST {unknown kit nokit (no blest/kit/nokit.tcl)}}
+
+test size-3.9 {an unknown design fails} -body {
+    lindex [failure {blest::size::run sky130 adc}] 1
+} -result {unknown design adc (only th)}
+
+cleanupTests

@@ -1,0 +1,59 @@
+# Blest
+
+Blest sizes current-mode sampling front ends from their specification. Its first design is the ping-pong track-and-hold of *Design of a Low-Voltage and High-Speed Pipelined A/D Converter Using Current-Mode Signals* (section III.1), drawn on SKY130.
+
+## The track-and-hold
+
+Two integrators work in ping-pong around one degenerated feedback transconductor (Gmf). The input current and the Gmf current meet at the summing node `iin`, and a CMOS steering switch sends the error current into the integrator that tracks. Its follower output drives Gmf, so the loop never opens. The other integrator holds its last value on its Miller capacitor and drives `out`. Each clock edge swaps the roles, so the block samples twice per clock period (40 MS/s at a 20 MHz clock).
+
+The held voltage is Iin / Gmf and the track bandwidth is Gmf / (2 pi C). Gmf is shared, so the two channels have the same gain by construction.
+
+| port | direction | meaning |
+|---|---|---|
+| iin | input | signal current, 0 to 256 uA into the summing node |
+| iref | input | 20 uA bias reference current |
+| out | output | held voltage of the channel in hold |
+| clk | input | 20 MHz clock, channel A tracks while it is high |
+| vdd | supply | 1.8 V |
+| vss | ground | |
+
+The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `trk_a`, `trk_b` (track phases) are labelled in the layout's top cell, so that benches can probe them after extraction.
+
+Blocks of the SKY130 cell:
+
+- Gmf: pfet_01v8_lvt pair with split tails and a res_high_po_1p41 degeneration resistor, nfet_01v8_lvt mirror load.
+- Integrators: pfet_01v8_lvt differential gain stage referred to `vri`, nfet_01v8_lvt source follower with a class-AB sink mirrored from the gain stage, MIM hold capacitor from the follower output back to the gain-stage input.
+- Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents.
+- Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator.
+
+## Set-up
+
+The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen`, `make`, and `signoff`, the sign-off command of this machine. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+
+    make          # sweeps the devices, sizes, writes the netlist and benches, draws the layout
+    make check    # the tests, the build above, signoff run on every configuration, the pending list
+
+`make check` is what CI runs (`.ci/run`). Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN at best.
+
+## Flow
+
+    spec/th.tcl + blest/kit/sky130.tcl
+      -> bin/blest sweep sky130        device tables in build/sky130/tables
+      -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
+      -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply}.sp
+      -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
+      -> signoff run signoff/th-sky130.toml
+
+The sizing record, the netlist, the report and the benches are generated and committed. Each names the command that wrote it in its first line.
+
+| folder | contents |
+|---|---|
+| blest/ | the Tcl package: kit entries, sweeps and tables, sizer, netlist and bench writers |
+| spec/ | the specification as the sizer reads it |
+| design/ | sizing records, reports and netlists per kit |
+| benches/ | ngspice benches per kit |
+| layout/ | Magic floorplan and kit procedures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | tcltest suites (`make test`) and their hand-made inputs |
+| doc/ | design review and run records |
