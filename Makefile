@@ -36,4 +36,4 @@ test:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test all signoff pending
+check: all test pending signoff
