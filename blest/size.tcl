@@ -171,9 +171,10 @@ proc blest::size::design {spec plan corners passives} {
         check_overdrive {*}$short $switch_limit
     }
 
-    # window, per corner
-    set gmf_hard Inf
+    # window per corner; Gmf from the narrowest
     set windows [dict create]
+    set gmf_target 0.0
+    set hard_corner {}
     dict for {corner fields} $corners {
         set vdd [dict get $fields vdd]
         set vri [diode $plan bias.ridiode $corner $leg [width $plan bias.ridiode]]
@@ -191,14 +192,6 @@ proc blest::size::design {spec plan corners passives} {
         dict set windows $corner [dict create vri $vri vrg $vrg bottom $bottom gmf_top $gmf_top \
             follower_top $follower_top window $window]
         set gmf [transconductance $full $fill $window]
-        if {$gmf < $gmf_hard} {
-            set gmf_hard $gmf
-        }
-    }
-    set gmf_target 0.0
-    set hard_corner {}
-    dict for {corner fields} $windows {
-        set gmf [transconductance $full $fill [dict get $fields window]]
         if {$gmf > $gmf_target} {
             set gmf_target $gmf
             set hard_corner $corner
