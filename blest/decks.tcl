@@ -164,11 +164,31 @@ print idd_ma
 }]]
 }
 
+# Template for bin/blest loop, which completes it for each run.
+proc blest::decks::loop {spec} {
+    set values [values $spec]
+    return [string map [list @PORTS@ [ports $values ""]] {* th_pingpong track loop gain, loop broken at the Gmf gate, switches static
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc {input_current}
+vclk clk 0 dc {clock_level}
+* bin/blest loop sets input_current, clock_level and breaks (v(piece) and v(gate side) of each break source)
+
+.control
+ac dec 100 1k 10g
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(xdut.ga) v(xdut.vh_a) v(xdut.gb) v(xdut.vh_b) $breaks
+.endc
+.end
+}]
+}
+
 proc blest::decks::write {kit} {
     blest::kit::load $kit
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set written {}
-    foreach bench {ac step supply} {
+    foreach bench {ac step supply loop} {
         set text "[$bench $spec]"
         set path [file join $blest::root benches $kit $bench.sp]
         set lines [split $text \n]

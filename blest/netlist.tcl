@@ -26,10 +26,12 @@ proc blest::netlist::capacitor {record name role top bottom} {
 }
 
 proc blest::netlist::bias {record} {
-    set lines [list ".subckt th_bias iref vbp vri vrg vdd vss"]
+    set lines [list ".subckt th_bias iref vbp vbn vri vrg vdd vss"]
     lappend lines [mos $record xref bias.ref iref iref vss vss]
     lappend lines [mos $record xpleg bias.pleg vbp iref vss vss]
     lappend lines [mos $record xpdiode bias.pdiode vbp vbp vdd vdd]
+    lappend lines [mos $record xnleg bias.nleg vbn vbp vdd vdd]
+    lappend lines [mos $record xndiode bias.ndiode vbn vbn vss vss]
     lappend lines [mos $record xrileg bias.rileg vri vbp vdd vdd]
     lappend lines [mos $record xridiode bias.ridiode vri vri vss vss]
 
@@ -52,15 +54,25 @@ proc blest::netlist::gmf {record} {
     return $lines
 }
 
+# Two-stage Miller integrator: the g side of the pair feeds the mirror diode
+# d, so o1 rises with g and the second stage inverts once more down to vh.
+# The boost device is a regular-threshold nfet on o1: it carries a few uA at
+# rest and conducts hard only when o1 rises in a large step, so the sink
+# keeps up with the hold capacitor current instead of letting the follower
+# cut off.
 proc blest::netlist::integrator {record} {
-    set lines [list ".subckt th_integ g vh vri vbp vdd vss"]
+    set lines [list ".subckt th_integ g vh vri vbp vbn vdd vss"]
     lappend lines [mos $record xtail integ.tail s vbp vdd vdd]
-    lappend lines [mos $record xpair1 integ.pair o g s vdd]
-    lappend lines [mos $record xpair2 integ.pair d vri s vdd]
-    lappend lines [mos $record xmirror1 integ.mirror o d vss vss]
-    lappend lines [mos $record xmirror2 integ.mirror d d vss vss]
-    lappend lines [mos $record xfollow integ.follower vdd o vh vss]
-    lappend lines [mos $record xsink integ.sink vh d vss vss]
+    lappend lines [mos $record xpair1 integ.pair d g s vdd]
+    lappend lines [mos $record xpair2 integ.pair o1 vri s vdd]
+    lappend lines [mos $record xmirror1 integ.mirror d d vss vss]
+    lappend lines [mos $record xmirror2 integ.mirror o1 d vss vss]
+    lappend lines [mos $record xdrive integ.drive o2 o1 vss vss]
+    lappend lines [mos $record xload integ.load o2 vbp vdd vdd]
+    lappend lines [mos $record xfollow integ.follower vdd o2 vh vss]
+    lappend lines [mos $record xsink integ.sink vh vbn vss vss]
+    lappend lines [mos $record xboost integ.boost vh o1 vss vss]
+    lappend lines [capacitor $record xcomp integ.comp o1 vh]
 
     # hold capacitor: top plate on the integrator input
     set units [dict get [blest::record::device $record integ.hold] units]
@@ -127,11 +139,11 @@ proc blest::netlist::dummies {record} {
 
 proc blest::netlist::top {record} {
     set lines [list ".subckt th_pingpong iin iref out clk vdd vss"]
-    lappend lines "xbias iref vbp vri vrg vdd vss th_bias"
+    lappend lines "xbias iref vbp vbn vri vrg vdd vss th_bias"
     lappend lines [mos $record xped pedestal.sink iin iref vss vss]
     lappend lines "xgmf fb vrg iin vbp vdd vss th_gmf"
-    lappend lines "xia ga vh_a vri vbp vdd vss th_integ"
-    lappend lines "xib gb vh_b vri vbp vdd vss th_integ"
+    lappend lines "xia ga vh_a vri vbp vbn vdd vss th_integ"
+    lappend lines "xib gb vh_b vri vbp vbn vdd vss th_integ"
     lappend lines "xsa iin ga trk_a trk_a_n vdd vss th_steer"
     lappend lines "xsb iin gb trk_b trk_b_n vdd vss th_steer"
     lappend lines "xfa vh_a fb trk_a trk_a_n vdd vss th_fbsel"

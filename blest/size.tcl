@@ -30,8 +30,8 @@ proc blest::size::check_supply {corner current limit} {
 }
 
 # The follower sources its quiescent current plus the peak, which the window
-# already allows for, and sinks the peak through the class-AB sink, whose
-# largest current is twice its quiescent one.
+# already allows for, and its constant sink takes the peak when the follower
+# would otherwise cut off.
 proc blest::size::check_follower {corner quiescent peak} {
     if {$quiescent < $peak} {
         blest::fail [format "follower quiescent current %.0f uA is under the %.0f uA peak at %s" \
@@ -113,6 +113,12 @@ proc blest::size::value {plan role corner quantity vds vsb vgs} {
     return [blest::table::at $table $quantity [dict get $plan $role l] $vds $vsb $vgs]
 }
 
+# One MIM unit of a capacitor role at a corner's density and edge growth.
+proc blest::size::capacitor_value {plan role passives} {
+    set dw [dict get $passives mim_dw]
+    return [expr {[dict get $passives mim_density] * 1e-15 * ([dict get $plan $role w] + $dw) * ([dict get $plan $role l] + $dw)}]
+}
+
 proc blest::size::width {plan role} {
     return [expr {[dict get $plan $role w] * [dict get $plan $role nf]}]
 }
@@ -142,10 +148,12 @@ proc blest::size::design {spec plan corners passives} {
     set tail [expr {$unit * [width $plan gmf.tail]}]
     dict set plan pedestal.sink nf [expr {int(round([dict get $spec pedestal_ua] / [dict get $spec iref_ua]\
         * [width $plan bias.ref] / [dict get $plan pedestal.sink w]))}]
-    set gain_tail [expr {$unit * [width $plan integ.tail]}]
-    set sink_ratio [expr {$peak / ($gain_tail / 2) / ([dict get $plan integ.sink w] / [width $plan integ.mirror])}]
-    dict set plan integ.sink nf [expr {int(ceil($sink_ratio - 1e-9))}]
-    set quiescent [expr {$gain_tail / 2 * [width $plan integ.sink] / [width $plan integ.mirror]}]
+    set amplifier [integrator $spec $plan $unit]
+    set plan [dict get $amplifier plan]
+    dict unset amplifier plan
+    dict set amplifier unit $unit
+    set gain_tail [dict get $amplifier tail]
+    set quiescent [dict get $amplifier quiescent]
     set leg [expr {$unit * [width $plan bias.rileg]}]
     set rg_leg [expr {$unit * [width $plan bias.rgleg]}]
 
@@ -182,7 +190,7 @@ proc blest::size::design {spec plan corners passives} {
         set vpair [gate $plan gmf.pair $corner [expr {$tail + $full / 2}] [width $plan gmf.pair] 0.45 0.3]
         set gmf_top [expr {$vdd - $margin - $vpair}]
         set vfollow [gate $plan integ.follower $corner [expr {$quiescent + $peak}] [width $plan integ.follower] 0.45 0.3]
-        set follower_top [expr {$vdd - 2 * $margin - $vfollow}]
+        set follower_top [expr {$vdd - $margin - $vfollow}]
         set bottom $margin
         set top [expr {min($gmf_top, $follower_top)}]
 
@@ -221,12 +229,9 @@ proc blest::size::design {spec plan corners passives} {
         dict set predicted $corner [dict create gm $gm rdeg $drawn gmf $gmf]
         set gmf_low [expr {min($gmf_low, $gmf)}]
     }
-    set unit_w [dict get $plan integ.hold w]
-    set unit_l [dict get $plan integ.hold l]
     set units Inf
     dict for {corner fields} $passives {
-        set dw [dict get $fields mim_dw]
-        set unit_cap [expr {[dict get $fields mim_density] * 1e-15 * ($unit_w + $dw) * ($unit_l + $dw)}]
+        set unit_cap [capacitor_value $plan integ.hold $fields]
         set needed [hold_capacitance [dict get $predicted $corner gmf] $target $parasitic]
         set count [expr {int(floor($needed / $unit_cap + 1e-9))}]
         if {$count < $units} {
@@ -254,26 +259,22 @@ proc blest::size::design {spec plan corners passives} {
         }
     }
     dict set plan steer.p w [lindex $best 0]
+    set units [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $units]
+    dict set plan integ.hold units $units
 
     # per-corner predictions and checks
     dict for {corner fields} $corners {
         set vdd [dict get $fields vdd]
         set vri [dict get $windows $corner vri]
-        set dw [dict get $passives $corner mim_dw]
-        set hold [expr {$units * [dict get $passives $corner mim_density] * 1e-15 * ($unit_w + $dw) * ($unit_l + $dw)}]
+        set hold [expr {$units * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
         set gmf [dict get $predicted $corner gmf]
         set bandwidth [bandwidth $gmf [expr {$hold + $parasitic}]]
 
         set vth [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]
         set overdrive [expr {$vdd - $vri - $vth}]
         check_overdrive $corner $overdrive $switch_limit
-        set n_current [expr {[value $plan steer.n $corner id_w 0.05 $vri [expr {$vdd - $vri}]] * [width $plan steer.n]}]
-        set conductance [expr {$n_current / 0.05}]
+        set conductance [switch_conductance $plan $corner $vdd $vri]
         set p_overdrive [expr {$vri - [value $plan steer.p $corner vth 0.05 [expr {$vdd - $vri}] $vri]}]
-        if {$p_overdrive > 0} {
-            set conductance [expr {$conductance + [value $plan steer.p $corner id_w 0.05 [expr {$vdd - $vri}] $vri]\
-                * [width $plan steer.p] / 0.05}]
-        }
         set pole [expr {$conductance / (2 * $blest::size::pi * $node_cap_f)}]
         check_pole $corner $pole $bandwidth $ratio
 
@@ -282,19 +283,35 @@ proc blest::size::design {spec plan corners passives} {
         set step_lsb [expr {$charge / $hold / $lsb}]
 
         check_follower $corner $quiescent $peak
-        set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg])\
-            + 2 * $tail + 2 * $gain_tail + 2 * $quiescent + $clock_ma * 1e-3}]
+
+        # integrator gain over the swing, loops at mid scale
+        set vrg [dict get $windows $corner vrg]
+        set swing [expr {$fill * [dict get $windows $corner window] / 2}]
+        set gains {}
+        foreach vh [list [expr {$vrg - $swing}] $vrg [expr {$vrg + $swing}]] {
+            lappend gains [dict get [amplifier $plan $corner $vdd $vri $vh $amplifier] gain_db]
+        }
+        set gain_db [tcl::mathfunc::min {*}$gains]
+        check_gain $corner $gain_db [dict get $spec integrator_gain_db]
+        lassign [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] middle comp loops
+        set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg]\
+            + [width $plan bias.nleg]) + 2 * $tail\
+            + 2 * ($gain_tail + [dict get $amplifier stage2] + $quiescent + [dict get $middle boost]) + $clock_ma * 1e-3}]
         check_supply $corner $current $supply_limit
+        check_margin track $corner [dict get $loops track_margin] [dict get $spec phase_margin_deg]
+        check_margin hold $corner [dict get $loops hold_margin] [dict get $spec hold_margin_deg]
 
         dict set report $corner [dict merge [dict get $windows $corner] [dict get $predicted $corner] \
-            [dict create hold $hold bandwidth $bandwidth overdrive $overdrive p_overdrive $p_overdrive \
-                 pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current]]
+            [dict create hold $hold bandwidth [dict get $loops bandwidth] equation $bandwidth \
+                 overdrive $overdrive p_overdrive $p_overdrive \
+                 pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current gains $gains \
+                 gain_db $gain_db comp $comp] $loops [dict filter $middle key o1 o2 tail_vsd load_vsd boost boost_peak]]
     }
 
     return [dict create plan $plan report $report \
         summary [dict create gmf_target $gmf_target hard_corner $hard_corner gmf_low $gmf_low \
             capacitance $capacitance resistance $resistance resistor_length $resistor_length \
-            tail $tail gain_tail $gain_tail quiescent $quiescent unit $unit]]
+            tail $tail gain_tail $gain_tail stage2 [dict get $amplifier stage2] quiescent $quiescent unit $unit]]
 }
 
 proc blest::size::corner_charge {plan corner vdd vri p_width} {
@@ -339,9 +356,9 @@ proc blest::size::report {kit sizing} {
     lappend lines [format "Rs %.0f ohm (l = %.2f um); C %.3f pF needed, %d units drawn" \
         [dict get $summary resistance] [dict get $summary resistor_length] \
         [expr {[dict get $summary capacitance] * 1e12}] [dict get $sizing plan integ.hold units]]
-    lappend lines [format "Gmf tails %.0f uA each, gain-stage tails %.0f uA, follower quiescent %.0f uA" \
+    lappend lines [format "Gmf tails %.0f uA each; integrator tails %.0f uA, second stages %.0f uA, follower sinks %.0f uA" \
         [expr {[dict get $summary tail] * 1e6}] [expr {[dict get $summary gain_tail] * 1e6}] \
-        [expr {[dict get $summary quiescent] * 1e6}]] ""
+        [expr {[dict get $summary stage2] * 1e6}] [expr {[dict get $summary quiescent] * 1e6}]] ""
 
     lappend lines "Headroom stack (V)"
     lappend lines [format "%-10s %6s %6s %8s %8s %8s %8s" corner vri vrg bottom gmf_top fol_top window]
@@ -349,13 +366,30 @@ proc blest::size::report {kit sizing} {
         dict with fields {}
         lappend lines [format "%-10s %6.3f %6.3f %8.3f %8.3f %8.3f %8.3f" $corner $vri $vrg $bottom $gmf_top $follower_top $window]
     }
-    lappend lines "" "Predicted figures"
-    lappend lines [format "%-10s %7s %7s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF bw_MHz margin idd_mA]
+    lappend lines "" "Integrator amplifier (gain from g to vh at the bottom, middle and top of the swing; at mid scale o1, o2,"
+    lappend lines "the headroom of tail and load, and the boost current at rest and with o1 raised by 0.3 V)"
+    lappend lines [format "%-10s %7s %7s %7s %6s %6s %7s %7s %9s %9s" corner low_dB mid_dB top_dB o1_V o2_V tail_V load_V \
+        boost_uA peak_uA]
     dict for {corner fields} $report {
         dict with fields {}
-        lappend lines [format "%-10s %7.3f %7.0f %8.3f %8.3f %8.1f %8.0f%% %8.3f" $corner [expr {$gm * 1e3}] $rdeg \
-            [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$bandwidth / 1e6}] [expr {($bandwidth / 110e6 - 1) * 100}] \
-            [expr {$supply * 1e3}]]
+        lappend lines [format "%-10s %7.1f %7.1f %7.1f %6.3f %6.3f %7.3f %7.3f %9.2f %9.0f" $corner {*}$gains $o1 $o2 \
+            $tail_vsd $load_vsd [expr {$boost * 1e6}] [expr {$boost_peak * 1e6}]]
+    }
+    lappend lines "" "Loops (Cc, gm1/Cc, crossover and phase margin of the hold loop and of the track loop at mid scale)"
+    lappend lines [format "%-10s %6s %8s %9s %8s %9s %8s" corner Cc_pF gbw_MHz hold_MHz hold_PM track_MHz track_PM]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %6.3f %8.0f %9.0f %8.1f %9.1f %8.1f" $corner [expr {$comp * 1e12}] \
+            [expr {$gbw / 1e6}] [expr {$hold_crossover / 1e6}] $hold_margin \
+            [expr {$track_crossover / 1e6}] $track_margin]
+    }
+    lappend lines "" "Predicted figures (eq3_MHz is Gmf / 2 pi C, bw_MHz the -3 dB point of the loop model)"
+    lappend lines [format "%-10s %7s %7s %8s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF eq3_MHz bw_MHz margin idd_mA]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %7.3f %7.0f %8.3f %8.3f %8.1f %8.1f %8.0f%% %8.3f" $corner [expr {$gm * 1e3}] $rdeg \
+            [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$equation / 1e6}] [expr {$bandwidth / 1e6}] \
+            [expr {($bandwidth / 110e6 - 1) * 100}] [expr {$supply * 1e3}]]
     }
     lappend lines "" "Steering switch (nfet overdrive, pfet overdrive, pole, charge balance)"
     lappend lines [format "%-10s %8s %8s %9s %9s %9s" corner n_ov_V p_ov_V pole_MHz charge_fC step_LSB]

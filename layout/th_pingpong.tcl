@@ -53,6 +53,19 @@ proc floor::resistor {role nets} {
         stubs [dict create p $half m [expr {-$half}]]]
 }
 
+proc floor::capacitor {role nets} {
+    variable record
+    variable built
+    set device [blest::record::device $record $role]
+    set cell [cell_name $role 1]
+    set pitch [kit::rule stub_pitch]
+    if {![dict exists $built $cell]} {
+        dict set built $cell [kit::mim_piece $cell [dict get $device w] [dict get $device l] $pitch]
+    }
+    return [dict create abstract [dict get $built $cell] nets $nets \
+        stubs [dict create t [expr {-$pitch}] b $pitch]]
+}
+
 # Dummy with every pin on the net that holds it off.
 proc floor::dummy {role} {
     variable record
@@ -142,16 +155,25 @@ proc floor::integrator_nets {role} {
                 set devices [list [pins $prefix.s vbp vdd]]
             }
             integ.pair {
-                set devices [list [pins $prefix.o $input $prefix.s] [pins $prefix.d vri $prefix.s]]
+                set devices [list [pins $prefix.d $input $prefix.s] [pins $prefix.o1 vri $prefix.s]]
             }
             integ.mirror {
-                set devices [list [pins $prefix.o $prefix.d vss] [pins $prefix.d $prefix.d vss]]
+                set devices [list [pins $prefix.d $prefix.d vss] [pins $prefix.o1 $prefix.d vss]]
+            }
+            integ.drive {
+                set devices [list [pins $prefix.o2 $prefix.o1 vss]]
+            }
+            integ.load {
+                set devices [list [pins $prefix.o2 vbp vdd]]
             }
             integ.follower {
-                set devices [list [pins vdd $prefix.o $output]]
+                set devices [list [pins vdd $prefix.o2 $output]]
             }
             integ.sink {
-                set devices [list [pins $output $prefix.d vss]]
+                set devices [list [pins $output vbn vss]]
+            }
+            integ.boost {
+                set devices [list [pins $output $prefix.o1 vss]]
             }
             default {
                 error "no drawing for integrator role $role"
@@ -166,6 +188,13 @@ proc floor::integrator {role} {
     return [interleave $role [integrator_nets $role] 1]
 }
 
+# Miller capacitors, top plate on o1 and bottom plate on the follower output.
+proc floor::compensation {} {
+    return [list \
+        [capacitor integ.comp [dict create t ia.o1 b vh_a]] \
+        [capacitor integ.comp [dict create t ib.o1 b vh_b]]]
+}
+
 # BIAS AND PEDESTAL
 proc floor::bias_n {} {
     return [list \
@@ -173,6 +202,7 @@ proc floor::bias_n {} {
         [mos bias.pleg [fingers bias.pleg] [pins vbp iref vss]] \
         [mos bias.ridiode [fingers bias.ridiode] [pins vri vri vss]] \
         [mos bias.rgdiode [fingers bias.rgdiode] [pins vrg vrg vss]] \
+        [mos bias.ndiode [fingers bias.ndiode] [pins vbn vbn vss]] \
         [mos pedestal.sink [fingers pedestal.sink] [pins iin iref vss]]]
 }
 
@@ -180,7 +210,8 @@ proc floor::bias_p {} {
     return [list \
         [mos bias.pdiode [fingers bias.pdiode] [pins vbp vbp vdd]] \
         [mos bias.rileg [fingers bias.rileg] [pins vri vbp vdd]] \
-        [mos bias.rgleg [fingers bias.rgleg] [pins vrg vbp vdd]]]
+        [mos bias.rgleg [fingers bias.rgleg] [pins vrg vbp vdd]] \
+        [mos bias.nleg [fingers bias.nleg] [pins vbn vbp vdd]]]
 }
 
 # SWITCHES
@@ -342,17 +373,24 @@ proc floor::hold_array {} {
 
 proc floor::rows {} {
     variable record
+    set integrator_n [concat [integrator integ.follower] [integrator integ.drive] \
+        [integrator integ.mirror] [integrator integ.boost] [compensation]]
+    set integrator_p [concat [integrator integ.load] [integrator integ.pair] [integrator integ.tail]]
+
+    # The two integrator rows meet at the well edge, which keeps the trunks
+    # of the high-impedance o1 and o2 nodes short.
     set rows [list \
-        [dict create type n pieces [concat [gmf_n] [integrator integ.follower]]] \
-        [dict create type n pieces [concat [integrator integ.sink] [integrator integ.mirror]]] \
-        [dict create type n pieces [concat [bias_n] [switches n] [gmf_resistor]]] \
+        [dict create type n pieces [concat [gmf_n] [integrator integ.sink]]] \
         [dict create type n pieces [clock n]] \
+        [dict create type n pieces [concat [bias_n] [switches n] [gmf_resistor]]] \
+        [dict create type n pieces $integrator_n] \
+        [dict create type p pieces $integrator_p] \
         [dict create type p pieces [gmf_p]] \
-        [dict create type p pieces [concat [integrator integ.pair] [integrator integ.tail]]] \
         [dict create type p pieces [concat [bias_p] [switches p] [clock p]]]]
 
     # every integrator role that the netlist gives dummies must have a row here
-    set drawn {integ.follower integ.sink integ.mirror integ.pair integ.tail}
+    set drawn {integ.tail integ.pair integ.mirror integ.drive integ.load integ.follower
+        integ.sink integ.boost}
     foreach row [blest::floorplan::integrator_rows $record] {
         if {[dict get $row role] ni $drawn} {
             error "integrator role [dict get $row role] has no row in the floorplan"
@@ -400,6 +438,19 @@ proc floor::slots {net} {
     return [expr {$net in $wide ? 2 : 1}]
 }
 
+# Trunks run in name order, except that the inner nets of the two integrators
+# sit on either side of vdd.  The double vdd trunk, and its double track in
+# every channel, then lies between the o1 and o2 nodes of one integrator and
+# those of the other.  A's nets go in reverse, so that its d node meets vh_a.
+proc floor::trunk_order {nets} {
+    set shared [lsort [lsearch -all -inline -not -regexp $nets {^i[ab]\.}]]
+    set index [lsearch -exact $shared vdd]
+    return [concat [lrange $shared 0 [expr {$index - 1}]] \
+        [lsort [lsearch -all -inline -glob $nets ib.*]] vdd \
+        [lsort -decreasing [lsearch -all -inline -glob $nets ia.*]] \
+        [lrange $shared [expr {$index + 1}] end]]
+}
+
 proc floor::trunks {rows} {
     set seen {}
     foreach row $rows {
@@ -410,7 +461,7 @@ proc floor::trunks {rows} {
     set pitch [kit::rule stub_pitch]
     set trunks {}
     set count 0
-    foreach net [lsort [dict keys $seen]] {
+    foreach net [trunk_order [dict keys $seen]] {
         if {[llength [dict get $seen $net]] > 1 || $net in {vdd vss}} {
             set slots [slots $net]
             dict set trunks $net [expr {-1.5 - ($count + ($slots - 1) / 2.0) * $pitch}]
@@ -420,8 +471,21 @@ proc floor::trunks {rows} {
     return [dict create x $trunks left [expr {-1.5 - $count * $pitch}]]
 }
 
+# Integrator that a net belongs to, or "" for a shared net.
+proc floor::side {net} {
+    if {[regexp {^ia\.|^ga$|^vh_a$} $net]} {
+        return a
+    }
+    if {[regexp {^ib\.|^gb$|^vh_b$} $net]} {
+        return b
+    }
+    return ""
+}
+
 # Left-edge track assignment: a net takes the lowest free track (two for a
-# wide net) whose last span ends short of its own.
+# wide net) whose last span ends short of its own.  A net of one integrator
+# never takes over a track from the other's, so that it does not end up
+# beside the other's nets further along the channel.
 proc floor::tracks {pins trunks} {
     set spans {}
     foreach pin $pins {
@@ -443,6 +507,7 @@ proc floor::tracks {pins trunks} {
 
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
     set ends {}
+    set owners {}
     set result {}
     set margin 0.8
     foreach item $order {
@@ -451,8 +516,10 @@ proc floor::tracks {pins trunks} {
         lassign [dict get $spans $net] low high
         for {set track 0} {1} {incr track} {
             set free 1
-            foreach end [lrange $ends $track [expr {$track + $slots - 1}]] {
-                if {$end + $margin >= $low} {
+            set last [expr {$track + $slots - 1}]
+            foreach end [lrange $ends $track $last] owner [lrange $owners $track $last] {
+                set sides [list [side $owner] [side $net]]
+                if {$end + $margin >= $low || ("" ni $sides && [lindex $sides 0] ne [lindex $sides 1])} {
                     set free 0
                 }
             }
@@ -463,8 +530,10 @@ proc floor::tracks {pins trunks} {
         for {set index $track} {$index < $track + $slots} {incr index} {
             if {$index < [llength $ends]} {
                 lset ends $index $high
+                lset owners $index $net
             } else {
                 lappend ends $high
+                lappend owners $net
             }
         }
         dict set result $net [list $track $low $high]
@@ -598,10 +667,7 @@ proc floor::build {} {
     set rows [stack $rows $trunks]
     set right [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
 
-    load $top
-    select top cell
-    erase *
-    select clear
+    kit::open_cell $top
 
     set vias {}
     set labels {}

@@ -13,6 +13,13 @@ set spec {
     switch_overdrive_v 0.25
     switch_pole_ratio 3
     follower_peak_ua 256
+    follower_quiescent_ua 280
+    stage2_ua 40
+    integrator_gain_db 40
+    phase_margin_deg 60
+    hold_margin_deg 45
+    node_cap_pf 0.02
+    drain_cap_ff_um 0.8
     supply_ma 2.0
     settle_lsb 0.5
     step_lead_ns 10

@@ -122,24 +122,38 @@ test size-3.1 {Gmf target is the hand formula at the narrowest window} -body {
     near [dict get $sizing summary gmf_target] [expr {256e-6 / (0.8 * $narrowest)}] 1e-9
 } -result 1
 
-test size-3.2 {hold units are the largest count that keeps 125 MHz at every corner} -body {
+test size-3.2 {hold units are the fewest from equation (3) upwards that keep the track margin} -body {
     set units [dict get $sizing plan integ.hold units]
-    set ok 1
-    dict for {corner fields} [dict get $sizing report] {
-        set unit [expr {[dict get $fields hold] / $units}]
-        set bandwidth [blest::size::bandwidth [dict get $fields gmf] [expr {$unit * $units + 0.1e-12}]]
-        if {$bandwidth < 125e6} {
-            set ok 0
-        }
-    }
+    set plan [dict get $sizing plan]
     set fewest Inf
+    set held 1
     dict for {corner fields} [dict get $sizing report] {
         set unit [expr {[dict get $fields hold] / $units}]
         set needed [blest::size::hold_capacitance [dict get $fields gmf] 125e6 0.1e-12]
         set fewest [expr {min($fewest, int(floor($needed / $unit + 1e-9)))}]
+        if {[dict get $fields track_margin] < 60} {
+            set held 0
+        }
     }
-    list $ok [expr {$units == $fewest}]
-} -result {1 1}
+    set short 0
+    if {$units > $fewest} {
+        dict for {corner fields} [dict get $sizing report] {
+            set unit [expr {[dict get $fields hold] / $units}]
+            set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+                stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+                nleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan bias.nleg]}]]
+            set loops [lindex [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
+                [dict get $fields vri] [dict get $fields vrg] [expr {($units - 1) * $unit}] [dict get $fields gmf] \
+                $passives $amplifier] 2]
+            if {[dict get $loops track_margin] < 60} {
+                set short 1
+            }
+        }
+    } else {
+        set short 1
+    }
+    list $held [expr {$units >= $fewest}] $short
+} -result {1 1 1}
 
 test size-3.3 {the pfet width is a local minimum of the worst-corner charge} -body {
     set plan [dict get $sizing plan]

@@ -19,6 +19,8 @@ set kit {
         bias.ridiode       {device nfet_01v8_lvt w 5   l 1   nf sized}
         bias.rgleg         {device pfet_01v8_lvt w 4   l 1   nf 2}
         bias.rgdiode       {device nfet_01v8_lvt w 10  l 0.5 nf 64}
+        bias.nleg          {device pfet_01v8_lvt w 4   l 1   nf 2}
+        bias.ndiode        {device nfet_01v8     w 5   l 1   nf 2}
         pedestal.sink      {device nfet_01v8     w 4   l 1   nf 4}
         gmf.tail           {device pfet_01v8_lvt w 10  l 1   nf sized}
         gmf.rdeg           {resistor 1}
@@ -26,9 +28,13 @@ set kit {
         gmf.mirror         {device nfet_01v8_lvt w 10  l 0.5 nf 16}
         integ.tail         {device pfet_01v8_lvt w 5   l 1   nf 8}
         integ.pair         {device pfet_01v8_lvt w 10  l 0.5 nf 4}
-        integ.mirror       {device nfet_01v8     w 2   l 0.5 nf 2}
-        integ.follower     {device nfet_01v8_lvt w 10  l 0.5 nf 16}
-        integ.sink         {device nfet_01v8     w 4   l 0.5 nf sized}
+        integ.mirror       {device nfet_01v8_lvt w 5   l 0.5 nf 2}
+        integ.drive        {device nfet_01v8_lvt w 4   l 0.5 nf sized}
+        integ.load         {device pfet_01v8_lvt w 4   l 1   nf sized}
+        integ.follower     {device nfet_01v8_lvt w 5   l 0.15 nf 8}
+        integ.sink         {device nfet_01v8     w 5   l 1   nf sized}
+        integ.boost        {device nfet_01v8     w 5   l 0.5 nf 2}
+        integ.comp         {capacitor 1 w 10 l 10 units 1}
         integ.hold         {capacitor 1 w 10 l 10}
         steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}
         steer.p            {device pfet_01v8_lvt w sized l 0.35 nf 1}

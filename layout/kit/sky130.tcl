@@ -214,6 +214,36 @@ proc kit::mim {cell w l} {
     return [dict create cell $cell bbox $bounds plate $plate strip $strip level 4]
 }
 
+# MIM PIECE
+# A unit drawn as a row piece, with both plates brought up to metal3 above
+# the bottom plate, so that no stub crosses the capacitor.  The top plate
+# rises on metal4 to a pad offset left of the centre; the bottom plate is
+# met by its stub wherever the row puts it.
+proc kit::mim_piece {cell w l offset} {
+    set unit [mim $cell $w $l]
+    lassign [dict get $unit bbox] x1 y1 x2 y2
+    lassign [dict get $unit plate] px1 py1 px2 py2
+    set top_x [expr {($x1 + $x2) / 2.0 - $offset}]
+
+    # Other metal3 must stay 1.2 um from the bottom plate (capm.2b).  The pad
+    # is lifted clear of it, and the box is widened for the neighbours, whose
+    # stub pads come within 0.15 um of their own boxes.
+    set clear 1.25
+    set pad [via_pad 3 4]
+    set pad_y [expr {$y2 + $clear + $pad}]
+    set riser [via_pad 4 4]
+    rect 4 [expr {$top_x - $riser}] [expr {$py2 - 0.4}] [expr {$top_x + $riser}] [expr {$pad_y + $riser}]
+    via_stack $top_x $pad_y 3 4
+
+    lassign [cell_box] bx1 by1 bx2 by2
+    set margin [expr {$clear - [rule device_gap] - 0.15}]
+    return [dict create cell $cell \
+        bbox [list [expr {$bx1 - $margin}] $by1 [expr {$bx2 + $margin}] $by2] pins [dict create \
+        t [list 3 [expr {$top_x - $pad}] [expr {$pad_y - $pad}] [expr {$top_x + $pad}] \
+            [expr {$pad_y + $pad}] $pad_y] \
+        b [list 3 $x1 $y1 $x2 $y2 [expr {$y2 - 0.3}]]]]
+}
+
 # POLY RESISTOR UNIT
 # Drawn upright; both ends land on metal1 pads.
 proc kit::resistor {cell model w l} {
@@ -274,11 +304,13 @@ proc kit::well_ring {x1 y1 x2 y2} {
 }
 
 # OUTPUT
+# The start-up cell (UNNAMED) is left out, because Magic refuses to save it.
 proc kit::write {top path} {
     load $top
     gds write $path
+    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     set here [pwd]
     cd [file dirname $path]
-    writeall force
+    writeall force {*}$cells
     cd $here
 }

@@ -4,7 +4,7 @@ Blest sizes current-mode sampling front ends from their specification. Its first
 
 ## The track-and-hold
 
-Two integrators work in ping-pong around one degenerated feedback transconductor (Gmf). The input current and the Gmf current meet at the summing node `iin`, and a CMOS steering switch sends the error current into the integrator that tracks. Its follower output drives Gmf, so the loop never opens. The other integrator holds its last value on its Miller capacitor and drives `out`. Each clock edge swaps the roles, so the block samples twice per clock period (40 MS/s at a 20 MHz clock).
+Two integrators work in ping-pong around one degenerated feedback transconductor (Gmf). The input current and the Gmf current meet at the summing node `iin`, and a CMOS steering switch sends the error current into the integrator that tracks. Its follower output drives Gmf, so the loop never opens. The other integrator holds its last value on its hold capacitor and drives `out`. Each clock edge swaps the roles, so the block samples twice per clock period (40 MS/s at a 20 MHz clock).
 
 The held voltage is Iin / Gmf and the track bandwidth is Gmf / (2 pi C). Gmf is shared, so the two channels have the same gain by construction.
 
@@ -22,8 +22,8 @@ The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `
 Blocks of the SKY130 cell:
 
 - Gmf: pfet_01v8_lvt pair with split tails and a res_high_po_1p41 degeneration resistor, nfet_01v8_lvt mirror load.
-- Integrators: pfet_01v8_lvt differential gain stage referred to `vri`, nfet_01v8_lvt source follower with a class-AB sink mirrored from the gain stage, MIM hold capacitor from the follower output back to the gain-stage input.
-- Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents.
+- Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink from `vbn`. A MIM Miller capacitor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
+- Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents, and `vbn` (follower sinks) from a low-density nfet_01v8 diode, so the sinks saturate near 0.1 V.
 - Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator.
 
 ## Set-up
@@ -41,11 +41,13 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
       -> bin/blest sweep sky130        device tables in build/sky130/tables
       -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
       -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
-      -> bin/blest decks sky130        benches/sky130/{ac,step,supply}.sp
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop}.sp
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
 
 The sizing record, the netlist, the report and the benches are generated and committed. Each names the command that wrote it in its first line.
+
+The loop bench is a command bench: signoff runs `bin/blest loop sky130` at every corner, which cuts the extracted (or schematic) netlist at the Gmf gate, inserts a series AC source there, and prints the integrator gain (`gain_db`) and the track-loop phase margin (`phase_margin_deg`). The sign-off configuration extracts the block with wire resistance (`parasitics = "rc"`).
 
 | folder | contents |
 |---|---|
