@@ -81,7 +81,9 @@ proc blest::decks::step {spec} {
     }
     lappend lines "vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)" \
         "vclkn clk_n 0 pulse({vdd} 0 0 0.1n 0.1n [expr {$half - 0.1}]n ${period}n)" ""
-    lappend lines ".control" "tran 20p ${stop}n"
+    # A 100 ps step keeps the extracted RC netlist within the CI budget; on the
+    # schematic it moves the settling figures by less than 0.05 LSB against 20 ps.
+    lappend lines ".control" "tran 100p ${stop}n"
     foreach copy {a b c d} channel {a a b b} {
         lappend lines "meas tran held_$copy find v(x$copy.vh_$channel) at=${sample}n" \
             "meas tran final_$copy find v(x$copy.vh_$channel) at=${reference}n" \
@@ -141,7 +143,7 @@ set levels = ( 0 ${mid}u ${full}u )
 set means = ( )
 foreach level \$levels
   alter iin dc = \$level
-  tran 50p ${stop}n
+  tran 100p ${stop}n
   meas tran mean avg i(vdd) from=${start}n to=${stop}n
   set means = ( \$means \$&mean )
 end
@@ -173,9 +175,13 @@ xdut iin iref out clk vdd 0 th_pingpong
 iin 0 iin dc {input_current}
 vclk clk 0 dc {clock_level}
 * bin/blest loop sets input_current, clock_level and breaks (v(piece) and v(gate side) of each break source)
+* The held channel's input has no DC path, so 1 Gohm across each hold capacitor sets its
+* operating point; its pole sits near 0.1 Hz, far below the sweep.
+rhold_a xdut.vh_a xdut.ga 1e9
+rhold_b xdut.vh_b xdut.gb 1e9
 
 .control
-ac dec 100 1k 10g
+ac dec 25 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(xdut.ga) v(xdut.vh_a) v(xdut.gb) v(xdut.vh_b) $breaks

@@ -7,7 +7,8 @@ namespace eval blest::size {
 # INTEGRATOR AMPLIFIER
 # Two stages in a Miller loop: a pfet_01v8_lvt pair against vri with an nfet
 # mirror load (o1), an nfet common-source stage with a pfet current source
-# from vbp (o2), and an nfet source follower with a constant sink from vbn.
+# from vbp (o2), and an nfet source follower with a constant sink biased by
+# its own low-density diode.
 # The compensation capacitor Cc runs from vh back to o1 and the hold
 # capacitor C from vh back to g.
 
@@ -35,13 +36,13 @@ proc blest::size::integrator {spec plan unit} {
     set load [expr {$unit * [width $plan integ.load]}]
     dict set plan integ.drive nf [expr {max(1, int(round($load / $density / [dict get $plan integ.drive w])))}]
 
-    set sink_density [expr {$unit * [width $plan bias.nleg] / [width $plan bias.ndiode]}]
+    set sink_density [expr {$unit * [width $plan integ.sinkleg] / [width $plan integ.sinkref]}]
     set target [expr {[dict get $spec follower_quiescent_ua] * 1e-6}]
     dict set plan integ.sink nf [expr {int(ceil($target / $sink_density / [dict get $plan integ.sink w] - 1e-9))}]
     set quiescent [expr {$sink_density * [width $plan integ.sink]}]
 
     return [dict create plan $plan tail $tail stage2 $load quiescent $quiescent \
-        nleg [expr {$unit * [width $plan bias.nleg]}]]
+        sinkleg [expr {$unit * [width $plan integ.sinkleg]}]]
 }
 
 # Small-signal values of one integrator at one corner with its output at vh.
@@ -66,7 +67,7 @@ proc blest::size::amplifier {plan corner vdd vri vh currents} {
     set gds_mirror [expr {[value $plan integ.mirror $corner gds_id $vmirror 0 $vmirror] * $half}]
 
     # follower and its sink
-    set vbn [diode $plan bias.ndiode $corner $nleg [width $plan bias.ndiode]]
+    set vbn [diode $plan integ.sinkref $corner $sinkleg [width $plan integ.sinkref]]
     set fol_vds [expr {max(0.05, $vdd - $vh)}]
     set fol_vsb [expr {max(0.0, $vh)}]
     set vgs_f [gate $plan integ.follower $corner $quiescent [width $plan integ.follower] $fol_vds $fol_vsb]

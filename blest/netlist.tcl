@@ -26,12 +26,10 @@ proc blest::netlist::capacitor {record name role top bottom} {
 }
 
 proc blest::netlist::bias {record} {
-    set lines [list ".subckt th_bias iref vbp vbn vri vrg vdd vss"]
+    set lines [list ".subckt th_bias iref vbp vri vrg vdd vss"]
     lappend lines [mos $record xref bias.ref iref iref vss vss]
     lappend lines [mos $record xpleg bias.pleg vbp iref vss vss]
     lappend lines [mos $record xpdiode bias.pdiode vbp vbp vdd vdd]
-    lappend lines [mos $record xnleg bias.nleg vbn vbp vdd vdd]
-    lappend lines [mos $record xndiode bias.ndiode vbn vbn vss vss]
     lappend lines [mos $record xrileg bias.rileg vri vbp vdd vdd]
     lappend lines [mos $record xridiode bias.ridiode vri vri vss vss]
 
@@ -59,9 +57,10 @@ proc blest::netlist::gmf {record} {
 # The boost device is a regular-threshold nfet on o1: it carries a few uA at
 # rest and conducts hard only when o1 rises in a large step, so the sink
 # keeps up with the hold capacitor current instead of letting the follower
-# cut off.
+# cut off.  Each channel biases its own sink: a shared line was kicked by the
+# channel that swaps and moved the other channel's held value.
 proc blest::netlist::integrator {record} {
-    set lines [list ".subckt th_integ g vh vri vbp vbn vdd vss"]
+    set lines [list ".subckt th_integ g vh vri vbp vdd vss"]
     lappend lines [mos $record xtail integ.tail s vbp vdd vdd]
     lappend lines [mos $record xpair1 integ.pair d g s vdd]
     lappend lines [mos $record xpair2 integ.pair o1 vri s vdd]
@@ -70,7 +69,9 @@ proc blest::netlist::integrator {record} {
     lappend lines [mos $record xdrive integ.drive o2 o1 vss vss]
     lappend lines [mos $record xload integ.load o2 vbp vdd vdd]
     lappend lines [mos $record xfollow integ.follower vdd o2 vh vss]
-    lappend lines [mos $record xsink integ.sink vh vbn vss vss]
+    lappend lines [mos $record xsinkleg integ.sinkleg sb vbp vdd vdd]
+    lappend lines [mos $record xsinkref integ.sinkref sb sb vss vss]
+    lappend lines [mos $record xsink integ.sink vh sb vss vss]
     lappend lines [mos $record xboost integ.boost vh o1 vss vss]
     lappend lines [capacitor $record xcomp integ.comp o1 vh]
 
@@ -139,11 +140,11 @@ proc blest::netlist::dummies {record} {
 
 proc blest::netlist::top {record} {
     set lines [list ".subckt th_pingpong iin iref out clk vdd vss"]
-    lappend lines "xbias iref vbp vbn vri vrg vdd vss th_bias"
+    lappend lines "xbias iref vbp vri vrg vdd vss th_bias"
     lappend lines [mos $record xped pedestal.sink iin iref vss vss]
     lappend lines "xgmf fb vrg iin vbp vdd vss th_gmf"
-    lappend lines "xia ga vh_a vri vbp vbn vdd vss th_integ"
-    lappend lines "xib gb vh_b vri vbp vbn vdd vss th_integ"
+    lappend lines "xia ga vh_a vri vbp vdd vss th_integ"
+    lappend lines "xib gb vh_b vri vbp vdd vss th_integ"
     lappend lines "xsa iin ga trk_a trk_a_n vdd vss th_steer"
     lappend lines "xsb iin gb trk_b trk_b_n vdd vss th_steer"
     lappend lines "xfa vh_a fb trk_a trk_a_n vdd vss th_fbsel"

@@ -69,13 +69,28 @@ proc blest::size::bandwidth {gmf capacitance} {
     return [expr {$gmf / (2 * $pi * $capacitance)}]
 }
 
-# Split-tail degeneration: Gmf = 1 / (Rs/2 + 1/gm).
-proc blest::size::degeneration {gmf gm} {
-    return [expr {2.0 * (1.0 / $gmf - 1.0 / $gm)}]
+# Split-tail degeneration: Gmf = 1 / ((1 + eta) Rs/2 + 1/gm), where eta is
+# gmb/gm.  The pair's wells sit on vdd while its sources follow the input, so
+# the body effect adds to the degeneration.
+proc blest::size::degeneration {gmf gm {body 0.0}} {
+    return [expr {2.0 * (1.0 / $gmf - 1.0 / $gm) / (1 + $body)}]
 }
 
-proc blest::size::degenerated {gm resistance} {
-    return [expr {1.0 / ($resistance / 2.0 + 1.0 / $gm)}]
+proc blest::size::degenerated {gm resistance {body 0.0}} {
+    return [expr {1.0 / ((1 + $body) * $resistance / 2.0 + 1.0 / $gm)}]
+}
+
+# gm and gmb/gm of one Gmf pair device at mid scale, its source one Vsg over vrg.
+proc blest::size::pair_values {plan corner vdd vrg current} {
+    set vsg 0.6
+    for {set round 0} {$round < 8} {incr round} {
+        set vsb [expr {max(0.1, $vdd - $vrg - $vsg)}]
+        set vsg [gate $plan gmf.pair $corner $current [width $plan gmf.pair] 0.45 $vsb]
+    }
+    set gm [expr {[value $plan gmf.pair $corner gm_id 0.45 $vsb $vsg] * $current}]
+    set body [expr {([value $plan gmf.pair $corner vth 0.45 [expr {$vsb + 0.1}] $vsg]\
+        - [value $plan gmf.pair $corner vth 0.45 [expr {$vsb - 0.1}] $vsg]) / 0.2}]
+    return [list $gm [expr {abs($body)}]]
 }
 
 # Net charge that the steering switch leaves on the integrator input when it
@@ -121,6 +136,23 @@ proc blest::size::capacitor_value {plan role passives} {
 
 proc blest::size::width {plan role} {
     return [expr {[dict get $plan $role w] * [dict get $plan $role nf]}]
+}
+
+# Edges of the held-voltage window at one corner: the Gmf pair and the
+# follower each keep the saturation margin under vdd.  At the bottom the sink
+# keeps the margin over ground, and the Gmf pair device that carries the
+# most current keeps its source 0.1 V over its drain, which sits on the
+# mirror diode.  The second bound is the binding one at fast_hot, where the
+# pair's threshold is near zero and the loop rails below it.
+proc blest::size::window_edges {plan corner vdd tail full quiescent peak margin} {
+    set most [expr {$tail + $full / 2}]
+    set vpair [gate $plan gmf.pair $corner $most [width $plan gmf.pair] 0.45 0.3]
+    set gmf_top [expr {$vdd - $margin - $vpair}]
+    set vfollow [gate $plan integ.follower $corner [expr {$quiescent + $peak}] [width $plan integ.follower] 0.45 0.3]
+    set follower_top [expr {$vdd - $margin - $vfollow}]
+    set vmirror [diode $plan gmf.mirror $corner $most [width $plan gmf.mirror]]
+    set gmf_bottom [expr {$vmirror - $vpair + 0.1}]
+    return [list [expr {min($gmf_top, $follower_top)}] [expr {max($margin, $gmf_bottom)}] $gmf_top $follower_top]
 }
 
 # SIZING
@@ -179,6 +211,23 @@ proc blest::size::design {spec plan corners passives} {
         check_overdrive {*}$short $switch_limit
     }
 
+    # Gmf reference: the diode width that gives the widest narrowest window
+    set best {}
+    for {set fingers 8} {$fingers <= 64} {incr fingers 4} {
+        dict set plan bias.rgdiode nf $fingers
+        set narrowest Inf
+        dict for {corner fields} $corners {
+            set vrg [diode $plan bias.rgdiode $corner $rg_leg [width $plan bias.rgdiode]]
+            lassign [window_edges $plan $corner [dict get $fields vdd] $tail $full $quiescent $peak $margin] \
+                top bottom
+            set narrowest [expr {min($narrowest, 2 * min($top - $vrg, $vrg - $bottom))}]
+        }
+        if {$best eq "" || $narrowest > [lindex $best 1]} {
+            set best [list $fingers $narrowest]
+        }
+    }
+    dict set plan bias.rgdiode nf [lindex $best 0]
+
     # window per corner; Gmf from the narrowest
     set windows [dict create]
     set gmf_target 0.0
@@ -187,12 +236,7 @@ proc blest::size::design {spec plan corners passives} {
         set vdd [dict get $fields vdd]
         set vri [diode $plan bias.ridiode $corner $leg [width $plan bias.ridiode]]
         set vrg [diode $plan bias.rgdiode $corner $rg_leg [width $plan bias.rgdiode]]
-        set vpair [gate $plan gmf.pair $corner [expr {$tail + $full / 2}] [width $plan gmf.pair] 0.45 0.3]
-        set gmf_top [expr {$vdd - $margin - $vpair}]
-        set vfollow [gate $plan integ.follower $corner [expr {$quiescent + $peak}] [width $plan integ.follower] 0.45 0.3]
-        set follower_top [expr {$vdd - $margin - $vfollow}]
-        set bottom $margin
-        set top [expr {min($gmf_top, $follower_top)}]
+        lassign [window_edges $plan $corner $vdd $tail $full $quiescent $peak $margin] top bottom gmf_top follower_top
 
         # the loop centres mid scale on vrg, so the window is twice the nearer edge
         set window [expr {2 * min($top - $vrg, $vrg - $bottom)}]
@@ -207,9 +251,8 @@ proc blest::size::design {spec plan corners passives} {
     }
 
     # degeneration, drawn for the target at tt
-    set vpair [gate $plan gmf.pair tt $tail [width $plan gmf.pair] 0.45 0.3]
-    set gm [expr {[value $plan gmf.pair tt gm_id 0.45 0.3 $vpair] * $tail}]
-    set resistance [degeneration $gmf_target $gm]
+    lassign [pair_values $plan tt [dict get $corners tt vdd] [dict get $windows tt vrg] $tail] gm body
+    set resistance [degeneration $gmf_target $gm $body]
     check_degeneration [expr {$gm * $resistance / 2}]
     set sheet [dict get $passives tt sheet_resistance]
     set ends [dict get $passives tt end_resistance]
@@ -221,12 +264,11 @@ proc blest::size::design {spec plan corners passives} {
     set predicted [dict create]
     set gmf_low Inf
     dict for {corner fields} $corners {
-        set vpair [gate $plan gmf.pair $corner $tail [width $plan gmf.pair] 0.45 0.3]
-        set gm [expr {[value $plan gmf.pair $corner gm_id 0.45 0.3 $vpair] * $tail}]
+        lassign [pair_values $plan $corner [dict get $fields vdd] [dict get $windows $corner vrg] $tail] gm body
         set drawn [expr {[dict get $passives $corner sheet_resistance] * $resistor_length / $resistor_width\
             + [dict get $passives $corner end_resistance]}]
-        set gmf [degenerated $gm $drawn]
-        dict set predicted $corner [dict create gm $gm rdeg $drawn gmf $gmf]
+        set gmf [degenerated $gm $drawn $body]
+        dict set predicted $corner [dict create gm $gm body $body rdeg $drawn gmf $gmf]
         set gmf_low [expr {min($gmf_low, $gmf)}]
     }
     set units Inf
@@ -294,9 +336,9 @@ proc blest::size::design {spec plan corners passives} {
         set gain_db [tcl::mathfunc::min {*}$gains]
         check_gain $corner $gain_db [dict get $spec integrator_gain_db]
         lassign [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] middle comp loops
-        set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg]\
-            + [width $plan bias.nleg]) + 2 * $tail\
-            + 2 * ($gain_tail + [dict get $amplifier stage2] + $quiescent + [dict get $middle boost]) + $clock_ma * 1e-3}]
+        set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg])\
+            + 2 * $tail + 2 * ($gain_tail + [dict get $amplifier stage2] + [dict get $amplifier sinkleg] + $quiescent\
+            + [dict get $middle boost]) + $clock_ma * 1e-3}]
         check_supply $corner $current $supply_limit
         check_margin track $corner [dict get $loops track_margin] [dict get $spec phase_margin_deg]
         check_margin hold $corner [dict get $loops hold_margin] [dict get $spec hold_margin_deg]

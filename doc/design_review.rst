@@ -57,17 +57,21 @@ Review of the first plan
    * - R6
      - The follower cuts off at a full-scale step.
      - serious
-     - The follower's class-AB sink is mirrored from the gain-stage diode with a ratio
-       that the sizer picks so the quiescent current (300 uA) is above the 256 uA peak.
-       The window allows the follower to source quiescent plus peak current.
-     - size-2.7 and size-2.8; the step bench runs both directions on both channels at
-       every corner.
+     - The follower has a constant sink of 280 uA, above the 256 uA peak, and a
+       regular-threshold nfet on the first-stage output (``integ.boost``) that adds sink
+       current only when a large step raises that node. The window allows the follower
+       to source quiescent plus peak current. See F1 below for the case that made the
+       boost necessary.
+     - size-2.7 and size-2.8, integrator-4.5; the step bench runs both directions on
+       both channels at every corner.
    * - R7
      - Hold-state PSRR is below 40 dB with a single common-source stage.
      - serious
-     - Not met yet. The gain stage is differential but has a simple nfet mirror load,
-       and its DC gain is about 16 on the schematic.
-     - The psrr bench comes with issue 3; the row is in ``signoff/pending``.
+     - The integrator is now a two-stage Miller amplifier with a DC gain of at least
+       100 from ``g`` to ``vh``. The gain alone does not close the row: see F6 below.
+     - The ``integrator_gain`` row (``loop.gain_db``, at least 40 dB at every corner
+       after extraction); the psrr bench comes with issue 3 and its row stays in
+       ``signoff/pending``.
    * - R8
      - The CI budget does not fit 60 minutes on 2 cores.
      - serious
@@ -112,31 +116,107 @@ Second review of the plan
    logic_noise row carries the rule: repeat with the logic clock delayed in 0.5 ns steps
    over 5 ns and report the largest change.
 
+Review of the two-stage integrator
+----------------------------------
+
+Before the new integrator was drawn, its structure note and the specification were
+handed to one reviewer, who hunted for cases that break it on the schematic at the
+three sign-off corners and at the four crossings (ss at -40 C and 1.98 V, ff at
+125 C and 1.62 V, ss with low R and C, ff with high R and C). The candidate had seven
+hold units, a shared sink bias ``vbn`` and no boost device. The reviewer's decks were
+rerun on the drawn design where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ss at -40 C and 1.98 V, 0 to 256 uA step with a 50 ps edge: the follower cuts
+       off, the second stage winds up, and the loop limit-cycles (118.3 LSB).
+     - serious
+     - The boost nfet on ``o1`` (20/0.5, about 15 uA at rest, about 470 uA with
+       ``o1`` 0.3 V up at tt). The same deck on the final schematic settles to
+       0.05 LSB.
+     - The step bench at every corner; the boost currents are in the sizing report.
+   * - F2
+     - A channel that starts tracking a full scale away kicked the shared ``vbn`` and
+       moved the other channel's held value by 21 to 34 mV, back within 0.5 LSB only
+       12 to 17 ns into the hold phase.
+     - serious
+     - Each integrator biases its own sink (``integ.sinkleg``, ``integ.sinkref``). On
+       the final schematic the disturbance is 0.14 to 0.67 mV at tt, slow_cold, fast_hot
+       and both ss crossings, back within 0.5 LSB 4.7 to 6.1 ns into the hold phase.
+     - Not gated yet; the logic_noise and offset benches of issue 3 will see it.
+   * - F3
+     - Full-scale settling 0.68 LSB at the ff crossings: at 256 uA ``vh`` sits near
+       0.06 V, where the Gmf pair is in triode and the loop crossover halves.
+     - serious
+     - The window's lower edge now keeps the Gmf pair's source 0.1 V over its mirror
+       drain (0.237 V at fast_hot), and the sizer picks the ``vrg`` diode (16 fingers
+       instead of 64) that gives the widest narrowest window, which lifts ``vrg`` to
+       0.346 V at fast_hot. The Gmf prediction also counts the pair's body effect. The
+       two ff crossing decks now settle to 0.05 and 0.14 LSB on the schematic.
+     - The step bench at fast_hot; the other crossings stay in
+       ``blest:th-sky130-crossings``.
+   * - F4
+     - INL 0.74, 0.81 and 13.4 LSB at tt, slow_cold and fast_hot (ramp), up to 21.7
+       LSB at the ff crossings. The Gmf pair leaves saturation at fast_hot and the Gmf
+       tail has 91 mV at slow_cold.
+     - serious
+     - Open: the Gmf needs more linear range and tail headroom at 1.62 V, and ``vrg``
+       must hold across corners. No Gmf change was made in this issue.
+     - The inl row in ``signoff/pending`` (issue 3).
+   * - F5
+     - The follower sink leaves saturation at 256 uA on every ff corner (52 to 92 mV
+       short), so it carries 235 uA at fast_hot.
+     - serious
+     - The window lift of F3 keeps ``vh`` above about 0.2 V at 256 uA, and the boost
+       device supplies the step current there. Not rerun on the saturation bench.
+     - The ``integrator_gain`` row at 256 uA.
+   * - F6
+     - Hold PSRR 37.4 to 39.0 dB at every corner: the supply reaches the held value
+       through the n-well of the input pair.
+     - serious
+     - Proposed, not built: feed the pair wells from ``vdd`` through about 1 Mohm with
+       MIM capacitors to ``vss`` (42.4 to 43.9 dB with an ideal resistor). Tying the well
+       to the pair source put the pair in triode at fast_hot.
+     - The psrr row in ``signoff/pending`` (issue 3).
+   * - F7
+     - Hold loop at the 256 uA level: 51.8 deg and 4.0 dB gain margin at fast_hot,
+       46.1 deg at ff with 1.62 V.
+     - minor
+     - The window lift of F3 raises ``vh`` there. Not rerun for the hold loop.
+     - The sizing report's hold-loop margin (at least 45 deg, checked by the sizer).
+
+The reviewer also found no failure in start-up from a ramped supply, the outer-loop
+margin (at least 58 deg), bandwidth (115.6 MHz lowest, at ff with high R and C),
+supply current (1.849 mA), offset without mismatch (0.04 mV) and droop (0.04 LSB),
+all on the candidate schematic.
+
 Found while building
 --------------------
 
 - ``pfet_01v8_lvt`` has a threshold of about 0.03 V at L = 0.35 um and 0.18 V at
-  L = 0.5 um at fast_hot (0.34 V and 0.48 V at tt). The integrator pair leaves saturation
-  at the top of the window there, so the upper edge of the window is taken from the
-  follower and Gmf headroom, and settling at fast_hot is the worst of the three corners.
+  L = 0.5 um at fast_hot (0.34 V and 0.48 V at tt). A single stage with its output on
+  the pair drain cannot stay saturated there, which is why the integrator's first stage
+  ends on an nfet mirror at one Vgs and the gain comes from a second stage.
 - A resistive divider for ``vrg`` (about 24 kohm Thevenin) was kicked by the Gmf pair's
   gate charge at every feedback swap and recovered in tens of nanoseconds, which gave
   2 to 8 LSB of settling error. A diode-connected nfet_01v8_lvt on a mirrored 20 uA
   replaced it.
-- The bandwidth row reads more than 300 MHz because of the feed-forward path through
-  the hold capacitor into the follower's output resistance. The loop itself sits near
-  140 to 170 MHz (sizing report). Settling is the row that shows the loop.
-- After extraction the settling error grows to 0.45, 0.95 and 1.19 LSB at slow_cold,
-  tt and fast_hot (commit b91374a, run recorded in Sign-off time), against 0.03 to
-  0.23 LSB on the schematic. The extracted netlist showed 30 fF between ``ga`` and
-  ``gb`` and 49 fF between ``vh_a`` and ``vh_b``. A routing trial that cut these to
-  0.7 fF and 5.8 fF, with shield tracks and a fixed trunk order, made the error worse
-  (1.10 LSB at tt and 1.99 LSB at fast_hot, ``signoff sim signoff/th-sky130.toml step``
-  on the trial layout), so channel coupling is not the main cause and the trial was not
-  kept. The row stays in ``signoff/pending`` with its figure.
-- The five faults of the specification (halve_gmf_bandwidth, halve_gmf_settling,
-  fast_table, swap_hold_caps, no_guard_ring) and the droop and logic_noise benches are
-  not built yet. They cannot stand in ``signoff/pending``, because sign-off fails a row
-  under which nothing fails and the lock refuses rows that are not narrowings of the
-  locked list. They are listed here until the issues that build them.
-- The plan asks for cascoded bias mirrors. The first cut has simple mirrors.
+- Sharing one diode between the follower sinks and the pedestal (``iref``) put a slow
+  pole near 20 MHz into the loop through the sinks' gate-drain capacitance, which cost
+  about 20 degrees at low frequency. The sinks have their own bias.
+- A lead capacitor across the Gmf degeneration raised the small-signal margin by 5 to
+  10 degrees but made full-scale steps limit-cycle, so it was not kept.
+- The first extraction's settling loss and the loop's behaviour are in the integrator
+  note (The integrator amplifier, in this folder).
+- The five faults, the droop and logic_noise benches and the project's own checks
+  stand in ``signoff/pending`` as ``blest:th-sky130-*`` rows, one each.
+- The plan asks for cascoded bias mirrors. The block still has simple mirrors; the
+  Gmf tails carry 7 % more current at fast_hot than at tt for that reason.

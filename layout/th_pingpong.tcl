@@ -170,7 +170,13 @@ proc floor::integrator_nets {role} {
                 set devices [list [pins vdd $prefix.o2 $output]]
             }
             integ.sink {
-                set devices [list [pins $output vbn vss]]
+                set devices [list [pins $output $prefix.sb vss]]
+            }
+            integ.sinkref {
+                set devices [list [pins $prefix.sb $prefix.sb vss]]
+            }
+            integ.sinkleg {
+                set devices [list [pins $prefix.sb vbp vdd]]
             }
             integ.boost {
                 set devices [list [pins $output $prefix.o1 vss]]
@@ -202,7 +208,6 @@ proc floor::bias_n {} {
         [mos bias.pleg [fingers bias.pleg] [pins vbp iref vss]] \
         [mos bias.ridiode [fingers bias.ridiode] [pins vri vri vss]] \
         [mos bias.rgdiode [fingers bias.rgdiode] [pins vrg vrg vss]] \
-        [mos bias.ndiode [fingers bias.ndiode] [pins vbn vbn vss]] \
         [mos pedestal.sink [fingers pedestal.sink] [pins iin iref vss]]]
 }
 
@@ -210,8 +215,7 @@ proc floor::bias_p {} {
     return [list \
         [mos bias.pdiode [fingers bias.pdiode] [pins vbp vbp vdd]] \
         [mos bias.rileg [fingers bias.rileg] [pins vri vbp vdd]] \
-        [mos bias.rgleg [fingers bias.rgleg] [pins vrg vbp vdd]] \
-        [mos bias.nleg [fingers bias.nleg] [pins vbn vbp vdd]]]
+        [mos bias.rgleg [fingers bias.rgleg] [pins vrg vbp vdd]]]
 }
 
 # SWITCHES
@@ -375,12 +379,13 @@ proc floor::rows {} {
     variable record
     set integrator_n [concat [integrator integ.follower] [integrator integ.drive] \
         [integrator integ.mirror] [integrator integ.boost] [compensation]]
-    set integrator_p [concat [integrator integ.load] [integrator integ.pair] [integrator integ.tail]]
+    set integrator_p [concat [integrator integ.load] [integrator integ.pair] [integrator integ.tail] \
+        [integrator integ.sinkleg]]
 
     # The two integrator rows meet at the well edge, which keeps the trunks
     # of the high-impedance o1 and o2 nodes short.
     set rows [list \
-        [dict create type n pieces [concat [gmf_n] [integrator integ.sink]]] \
+        [dict create type n pieces [concat [gmf_n] [integrator integ.sinkref] [integrator integ.sink]]] \
         [dict create type n pieces [clock n]] \
         [dict create type n pieces [concat [bias_n] [switches n] [gmf_resistor]]] \
         [dict create type n pieces $integrator_n] \
@@ -390,7 +395,7 @@ proc floor::rows {} {
 
     # every integrator role that the netlist gives dummies must have a row here
     set drawn {integ.tail integ.pair integ.mirror integ.drive integ.load integ.follower
-        integ.sink integ.boost}
+        integ.sink integ.sinkref integ.sinkleg integ.boost}
     foreach row [blest::floorplan::integrator_rows $record] {
         if {[dict get $row role] ni $drawn} {
             error "integrator role [dict get $row role] has no row in the floorplan"

@@ -141,7 +141,7 @@ test size-3.2 {hold units are the fewest from equation (3) upwards that keep the
             set unit [expr {[dict get $fields hold] / $units}]
             set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
                 stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
-                nleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan bias.nleg]}]]
+                sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
             set loops [lindex [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
                 [dict get $fields vri] [dict get $fields vrg] [expr {($units - 1) * $unit}] [dict get $fields gmf] \
                 $passives $amplifier] 2]

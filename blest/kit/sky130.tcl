@@ -18,9 +18,7 @@ set kit {
         bias.rileg         {device pfet_01v8_lvt w 4   l 1   nf 4}
         bias.ridiode       {device nfet_01v8_lvt w 5   l 1   nf sized}
         bias.rgleg         {device pfet_01v8_lvt w 4   l 1   nf 2}
-        bias.rgdiode       {device nfet_01v8_lvt w 10  l 0.5 nf 64}
-        bias.nleg          {device pfet_01v8_lvt w 4   l 1   nf 2}
-        bias.ndiode        {device nfet_01v8     w 5   l 1   nf 2}
+        bias.rgdiode       {device nfet_01v8_lvt w 10  l 0.5 nf sized}
         pedestal.sink      {device nfet_01v8     w 4   l 1   nf 4}
         gmf.tail           {device pfet_01v8_lvt w 10  l 1   nf sized}
         gmf.rdeg           {resistor 1}
@@ -33,7 +31,9 @@ set kit {
         integ.load         {device pfet_01v8_lvt w 4   l 1   nf sized}
         integ.follower     {device nfet_01v8_lvt w 5   l 0.15 nf 8}
         integ.sink         {device nfet_01v8     w 5   l 1   nf sized}
-        integ.boost        {device nfet_01v8     w 5   l 0.5 nf 2}
+        integ.sinkleg      {device pfet_01v8_lvt w 4   l 1   nf 1}
+        integ.sinkref      {device nfet_01v8     w 5   l 1   nf 1}
+        integ.boost        {device nfet_01v8     w 5   l 0.5 nf 4}
         integ.comp         {capacitor 1 w 10 l 10 units 1}
         integ.hold         {capacitor 1 w 10 l 10}
         steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}

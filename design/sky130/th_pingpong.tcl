@@ -10,12 +10,10 @@ set record {
         bias.rileg         {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 4}
         bias.ridiode       {model sky130_fd_pr__nfet_01v8_lvt w 5 l 1 nf 12}
         bias.rgleg         {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 2}
-        bias.rgdiode       {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 64}
-        bias.nleg          {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 2}
-        bias.ndiode        {model sky130_fd_pr__nfet_01v8 w 5 l 1 nf 2}
+        bias.rgdiode       {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 16}
         pedestal.sink      {model sky130_fd_pr__nfet_01v8 w 4 l 1 nf 4}
         gmf.tail           {model sky130_fd_pr__pfet_01v8_lvt w 10 l 1 nf 16}
-        gmf.rdeg           {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 2.79}
+        gmf.rdeg           {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.6}
         gmf.pair           {model sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 10}
         gmf.mirror         {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 16}
         integ.tail         {model sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 8}
@@ -25,9 +23,11 @@ set record {
         integ.load         {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 4}
         integ.follower     {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 8}
         integ.sink         {model sky130_fd_pr__nfet_01v8 w 5 l 1 nf 28}
-        integ.boost        {model sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 2}
+        integ.sinkleg      {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1}
+        integ.sinkref      {model sky130_fd_pr__nfet_01v8 w 5 l 1 nf 1}
+        integ.boost        {model sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4}
         integ.comp         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 1}
-        integ.hold         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 8}
+        integ.hold         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 9}
         steer.n            {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 2}
         steer.p            {model sky130_fd_pr__pfet_01v8_lvt w 10.0 l 0.35 nf 1}
         fbsel.n            {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 4}
