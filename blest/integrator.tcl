@@ -100,18 +100,23 @@ proc blest::size::amplifier {plan corner vdd vri vh currents} {
         tail_vsd [expr {$vdd - $source}] load_vsd [expr {$vdd - $o2}] boost $boost boost_peak $boost_peak]
 }
 
-# Node capacitances of the loop model: gate capacitance from the tables
-# plus the spec's allowance for each node.
+# Node capacitances of the loop model: gate and drain capacitance from the
+# tables and widths, plus the wiring that the last extraction found on each
+# node (the spec's wiring_pf), never less than the plain node allowance.
 proc blest::size::loop_caps {spec plan corner amplifier hold comp} {
     set allowance [expr {[dict get $spec node_cap_pf] * 1e-12}]
     set drain [expr {[dict get $spec drain_cap_ff_um] * 1e-15}]
+    set wiring [dict get $spec wiring_pf]
+    foreach node {g vh o1 o2} {
+        set wire($node) [expr {max([dict get $wiring $node] * 1e-12, $allowance)}]
+    }
     dict with amplifier {}
-    set cg [expr {[value $plan integ.pair $corner cgg_w 0.45 0.3 $vsg] * [width $plan integ.pair] + $allowance}]
+    set cg [expr {[value $plan integ.pair $corner cgg_w 0.45 0.3 $vsg] * [width $plan integ.pair] + $wire(g)}]
     set c1 [expr {[value $plan integ.drive $corner cgg_w 0.45 0 $o1] * [width $plan integ.drive]\
-        + $drain * ([width $plan integ.pair] + [width $plan integ.mirror]) + $allowance}]
+        + $drain * ([width $plan integ.pair] + [width $plan integ.mirror]) + $wire(o1)}]
     set cf [expr {[value $plan integ.follower $corner cgg_w 0.45 0.3 $vgs_f] * [width $plan integ.follower]}]
-    set c2 [expr {(1 - $follower) * $cf + $drain * ([width $plan integ.drive] + [width $plan integ.load]) + $allowance}]
-    set vh_node [expr {$drain * ([width $plan integ.follower] + [width $plan integ.sink]) + $allowance}]
+    set c2 [expr {(1 - $follower) * $cf + $drain * ([width $plan integ.drive] + [width $plan integ.load]) + $wire(o2)}]
+    set vh_node [expr {$drain * ([width $plan integ.follower] + [width $plan integ.sink]) + $wire(vh)}]
     set gmf_gate [expr {[value $plan gmf.pair $corner cgg_w 0.45 0.3 0.6] * [width $plan gmf.pair]}]
     set load [expr {[dict get $spec load_cap_pf] * 1e-12}]
     return [dict create hold $hold comp $comp cg $cg c1 $c1 c2 $c2 track_load [expr {$gmf_gate + $vh_node}] \
@@ -123,7 +128,8 @@ proc blest::size::summing_cap {spec plan} {
     set drain [expr {[dict get $spec drain_cap_ff_um] * 1e-15}]
     set widths [expr {[width $plan gmf.pair] + [width $plan gmf.mirror] + [width $plan pedestal.sink]\
         + 2 * ([width $plan steer.n] + [width $plan steer.p])}]
-    return [expr {[dict get $spec source_cap_pf] * 1e-12 + $drain * $widths + [dict get $spec node_cap_pf] * 1e-12}]
+    set wire [expr {max([dict get $spec wiring_pf iin], [dict get $spec node_cap_pf]) * 1e-12}]
+    return [expr {[dict get $spec source_cap_pf] * 1e-12 + $drain * $widths + $wire}]
 }
 
 proc blest::size::switch_conductance {plan corner vdd vri} {
@@ -143,6 +149,34 @@ proc blest::size::corner_loops {spec plan corner vdd vri vrg hold gmf passives a
     set caps [loop_caps $spec $plan $corner $middle $hold $comp]
     set switch [expr {1.0 / [switch_conductance $plan $corner $vdd $vri]}]
     return [list $middle $comp [loop_figures $middle $caps $gmf $switch [summing_cap $spec $plan]]]
+}
+
+# COMPENSATION
+# The Miller capacitor grows (a square MIM unit, 0.5 um at a time) until the
+# hold loop keeps its phase margin at every corner with the hold units that
+# equation (3) gives.  A larger Cc slows the integrator's own loop against the
+# poles of o2 and vh, which the wiring of the last extraction lowers.
+proc blest::size::compensation {spec plan corners windows predicted passives amplifier units} {
+    set limit [dict get $spec hold_margin_deg]
+    for {set side 8.0} {$side <= 30.0} {set side [expr {$side + 0.5}]} {
+        dict set plan integ.comp w $side
+        dict set plan integ.comp l $side
+        set short 0
+        dict for {corner fields} $corners {
+            set hold [expr {$units * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
+            set loops [lindex [corner_loops $spec $plan $corner [dict get $fields vdd] \
+                [dict get $windows $corner vri] [dict get $windows $corner vrg] $hold \
+                [dict get $predicted $corner gmf] $passives $amplifier] 2]
+            if {[dict get $loops hold_margin] < $limit} {
+                set short 1
+                break
+            }
+        }
+        if {!$short} {
+            break
+        }
+    }
+    return $plan
 }
 
 # HOLD UNITS

@@ -301,7 +301,16 @@ proc blest::size::design {spec plan corners passives} {
         }
     }
     dict set plan steer.p w [lindex $best 0]
-    set units [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $units]
+    # Cc for the hold loop and units for the track loop depend on each other
+    set fewest $units
+    for {set round 0} {$round < 6} {incr round} {
+        set plan [compensation $spec $plan $corners $windows $predicted $passives $amplifier $units]
+        set next [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
+        if {$next == $units} {
+            break
+        }
+        set units $next
+    }
     dict set plan integ.hold units $units
 
     # per-corner predictions and checks

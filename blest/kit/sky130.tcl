@@ -34,7 +34,7 @@ set kit {
         integ.sinkleg      {device pfet_01v8_lvt w 4   l 1   nf 1}
         integ.sinkref      {device nfet_01v8     w 5   l 1   nf 1}
         integ.boost        {device nfet_01v8     w 5   l 0.5 nf 4}
-        integ.comp         {capacitor 1 w 10 l 10 units 1}
+        integ.comp         {capacitor 1 w sized l sized units 1}
         integ.hold         {capacitor 1 w 10 l 10}
         steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}
         steer.p            {device pfet_01v8_lvt w sized l 0.35 nf 1}
