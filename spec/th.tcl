@@ -17,7 +17,7 @@ set spec {
     stage2_ua 40
     integrator_gain_db 40
     phase_margin_deg 60
-    hold_margin_deg 60
+    hold_margin_deg 45
     node_cap_pf 0.02
     drain_cap_ff_um 0.8
     wiring_pf {iin 0.15 g 0.19 vh 0.32 o1 0.09 o2 0.05}

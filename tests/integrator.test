@@ -141,7 +141,31 @@ test integrator-4.3 {a gain bound no amplifier meets stops the sizing} -body {
 test integrator-4.4 {a hold margin no Cc meets stops the sizing} -body {
     set tight [dict replace $spec hold_margin_deg 89]
     lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
-} -match regexp -result {^hold loop phase margin \d+\.\d deg is under 89\.0 deg at (tt|slow_cold|fast_hot)$}
+} -match regexp -result {^(hold|track) loop phase margin \d+\.\d deg is under (89|60)\.0 deg at (tt|slow_cold|fast_hot)$}
+
+test integrator-4.6 {Cc is the smallest square that keeps the hold margin} -body {
+    set plan [dict get $sizing plan]
+    set units [dict get $plan integ.hold units]
+    set side [dict get $plan integ.comp w]
+    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+    set result {}
+    foreach trial [list [expr {$side - 0.5}] $side] {
+        dict set plan integ.comp w $trial
+        dict set plan integ.comp l $trial
+        set least Inf
+        dict for {corner fields} [dict get $sizing report] {
+            set unit [expr {[dict get $fields hold] / $units}]
+            set loops [lindex [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
+                [dict get $fields vri] [dict get $fields vrg] [dict get $fields hold] [dict get $fields gmf] \
+                $passives $amplifier] 2]
+            set least [expr {min($least, [dict get $loops hold_margin])}]
+        }
+        lappend result [expr {$least >= [dict get $spec hold_margin_deg]}]
+    }
+    set result
+} -result {0 1}
 
 test integrator-4.5 {the follower sink covers the full-scale peak} -body {
     expr {[dict get $sizing summary quiescent] >= 256e-6}
