@@ -123,6 +123,15 @@ proc blest::size::loop_caps {spec plan corner amplifier hold comp} {
         hold_load [expr {$load + $vh_node}]]
 }
 
+# The same spec without the wiring allowances: the loop model of the
+# schematic, which the schematic ac bench checks.
+proc blest::size::unwired {spec} {
+    dict for {node value} [dict get $spec wiring_pf] {
+        dict set spec wiring_pf $node 0
+    }
+    return $spec
+}
+
 # Summing node: the source capacitance and the drains that meet there.
 proc blest::size::summing_cap {spec plan} {
     set drain [expr {[dict get $spec drain_cap_ff_um] * 1e-15}]

@@ -345,6 +345,7 @@ proc blest::size::design {spec plan corners passives} {
         set gain_db [tcl::mathfunc::min {*}$gains]
         check_gain $corner $gain_db [dict get $spec integrator_gain_db]
         lassign [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] middle comp loops
+        set bare [lindex [corner_loops [unwired $spec] $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] 2]
         set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg])\
             + 2 * $tail + 2 * ($gain_tail + [dict get $amplifier stage2] + [dict get $amplifier sinkleg] + $quiescent\
             + [dict get $middle boost]) + $clock_ma * 1e-3}]
@@ -354,6 +355,7 @@ proc blest::size::design {spec plan corners passives} {
 
         dict set report $corner [dict merge [dict get $windows $corner] [dict get $predicted $corner] \
             [dict create hold $hold bandwidth [dict get $loops bandwidth] equation $bandwidth \
+                 schematic [dict get $bare bandwidth] \
                  overdrive $overdrive p_overdrive $p_overdrive \
                  pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current gains $gains \
                  gain_db $gain_db comp $comp] $loops [dict filter $middle key o1 o2 tail_vsd load_vsd boost boost_peak]]
@@ -434,12 +436,14 @@ proc blest::size::report {kit sizing} {
             [expr {$gbw / 1e6}] [expr {$hold_crossover / 1e6}] $hold_margin \
             [expr {$track_crossover / 1e6}] $track_margin]
     }
-    lappend lines "" "Predicted figures (eq3_MHz is Gmf / 2 pi C, bw_MHz the -3 dB point of the loop model)"
-    lappend lines [format "%-10s %7s %7s %8s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF eq3_MHz bw_MHz margin idd_mA]
+    lappend lines "" "Predicted figures (eq3_MHz is Gmf / 2 pi C; sch_MHz and rc_MHz the -3 dB point of the loop model"
+    lappend lines "without wiring, against the schematic, and with the wiring of the last extraction; margin from rc_MHz)"
+    lappend lines [format "%-10s %7s %7s %8s %8s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF eq3_MHz sch_MHz rc_MHz \
+        margin idd_mA]
     dict for {corner fields} $report {
         dict with fields {}
-        lappend lines [format "%-10s %7.3f %7.0f %8.3f %8.3f %8.1f %8.1f %8.0f%% %8.3f" $corner [expr {$gm * 1e3}] $rdeg \
-            [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$equation / 1e6}] [expr {$bandwidth / 1e6}] \
+        lappend lines [format "%-10s %7.3f %7.0f %8.3f %8.3f %8.1f %8.1f %8.1f %8.0f%% %8.3f" $corner [expr {$gm * 1e3}] $rdeg \
+            [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$equation / 1e6}] [expr {$schematic / 1e6}] [expr {$bandwidth / 1e6}] \
             [expr {($bandwidth / 110e6 - 1) * 100}] [expr {$supply * 1e3}]]
     }
     lappend lines "" "Steering switch (nfet overdrive, pfet overdrive, pole, charge balance)"

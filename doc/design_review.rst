@@ -140,8 +140,11 @@ rerun on the drawn design where the table says so.
        off, the second stage winds up, and the loop limit-cycles (118.3 LSB).
      - serious
      - The boost nfet on ``o1`` (20/0.5, about 15 uA at rest, about 470 uA with
-       ``o1`` 0.3 V up at tt). The same deck on the final schematic settles to
-       0.05 LSB.
+       ``o1`` 0.3 V up at tt). The same deck on an earlier schematic (eight or nine
+       hold units) settled to 0.05 LSB; not rerun on the final eleven-unit sizing. After
+       RC extraction the same mechanism returns on the 0 to 256 uA step at every corner
+       (the settling row in ``signoff/pending``; The integrator amplifier, Settling after
+       extraction).
      - The step bench at every corner; the boost currents are in the sizing report.
    * - F2
      - A channel that starts tracking a full scale away kicked the shared ``vbn`` and
@@ -149,7 +152,7 @@ rerun on the drawn design where the table says so.
        12 to 17 ns into the hold phase.
      - serious
      - Each integrator biases its own sink (``integ.sinkleg``, ``integ.sinkref``). On
-       the final schematic the disturbance is 0.14 to 0.67 mV at tt, slow_cold, fast_hot
+       an earlier schematic (eight or nine hold units) the disturbance was 0.14 to 0.67 mV at tt, slow_cold, fast_hot
        and both ss crossings, back within 0.5 LSB 4.7 to 6.1 ns into the hold phase.
      - Not gated yet; the logic_noise and offset benches of issue 3 will see it.
    * - F3
@@ -160,7 +163,7 @@ rerun on the drawn design where the table says so.
        drain (0.237 V at fast_hot), and the sizer picks the ``vrg`` diode (16 fingers
        instead of 64) that gives the widest narrowest window, which lifts ``vrg`` to
        0.346 V at fast_hot. The Gmf prediction also counts the pair's body effect. The
-       two ff crossing decks now settle to 0.05 and 0.14 LSB on the schematic.
+       two ff crossing decks settled to 0.05 and 0.14 LSB on an earlier schematic (eight or nine hold units).
      - The step bench at fast_hot; the other crossings stay in
        ``blest:th-sky130-crossings``.
    * - F4

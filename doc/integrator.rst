@@ -30,11 +30,11 @@ amplifier around C is a two-stage Miller amplifier with a source-follower output
      - nfet_01v8 20/0.5 from ``vh`` to ground, gate on ``o1``
      - about 15 uA at rest; several hundred uA when a large step raises ``o1``
    * - compensation
-     - MIM Miller capacitor 10 x 10 um from ``vh`` to ``o1`` (0.18 to 0.23 pF)
-     - sets gm1/Cc near 420 MHz
+     - MIM Miller capacitor 10.5 x 10.5 um from ``vh`` to ``o1`` (0.20 to 0.26 pF)
+     - gm1/Cc of 374 to 413 MHz; sized by the sizer for the hold-loop margin
    * - hold
-     - 9 MIM units of 10 x 10 um from ``vh`` to ``g`` (1.6 to 2.1 pF)
-     - sized by the sizer, see below
+     - 11 MIM units of 10 x 10 um from ``vh`` to ``g`` (1.98 to 2.57 pF)
+     - sized by the sizer for the track-loop margin, see below
 
 ``g`` up lowers the current of the ``g``-side pair device, the mirror output ``o1``
 rises, the second stage pulls ``o2`` down and ``vh`` follows. The integrator inverts,
@@ -50,8 +50,8 @@ drain within one threshold of the gate, which the first cut could not do at fast
 node that swings with ``vh`` is ``o2``, driven by an nfet and a pfet current source
 that each need only their saturation voltage.
 
-The figures are from the sizing report (``bin/blest size sky130 th``, commit of this
-note):
+The figures are from the sizing report (``bin/blest size sky130 th`` at the commit
+named in Runs, below):
 
 .. list-table::
    :header-rows: 1
@@ -104,17 +104,28 @@ Vth against Vsb.
 The loops are solved by nodal analysis (``o1``, ``o2``, ``vh`` and, in track, ``g``)
 over 1 MHz to 20 GHz. The hold loop is broken at the pair gate with ``g`` floating;
 the track loop at the Gmf gate, with the summing-node capacitance ahead of the
-steering switch. Gmf itself is taken as flat with frequency. The sizer starts from the
-hold units that equation (3) gives for the 125 MHz design bandwidth and adds units
-while the predicted track margin is under 60 degrees at any corner; it stops the
-sizing when the integrator gain is under 40 dB or the hold margin under 45 degrees.
+steering switch. Gmf itself is taken as flat with frequency. Each node carries the
+gate capacitance from the tables, 0.8 fF per um of drain width, and the wiring that
+the last extraction found on it (the spec's ``wiring_pf``: 0.15 pF on the summing
+node, 0.19 on ``g``, 0.32 on ``vh``, 0.09 on ``o1`` and 0.05 on ``o2``).
+
+The sizer starts from the hold units that equation (3) gives for the 125 MHz design
+bandwidth. The Miller capacitor grows from 8 um square in 0.5 um steps until the hold
+loop keeps 45 degrees at every corner; then hold units are added while the track
+margin is under 60 degrees at any corner, and the two steps repeat until neither
+changes. The sizing stops when the integrator gain is under 40 dB or no Miller
+capacitor up to 30 um keeps the hold margin. The report prints the track bandwidth of
+the loop model twice: without the wiring (``sch_MHz``, for the schematic) and with it
+(``rc_MHz``).
 
 Prediction against the schematic
 --------------------------------
 
 Schematic figures from ``signoff sim signoff/th-sky130.toml ac --schematic`` and
-``... loop --schematic`` on the netlist of this commit; predictions from the sizing
-report of the same commit. Gmf measured is 1 uA over the step bench's ``lsb_mv``.
+``... loop --schematic`` at each corner, on the netlist of the commit named in Runs;
+predictions from the sizing report of the same commit (``sch_MHz``, and the loop model
+without wiring for the crossover and margin). Gmf measured is 1 uA over the step
+bench's ``lsb_mv`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -130,46 +141,201 @@ report of the same commit. Gmf measured is 1 uA over the step bench's ``lsb_mv``
      - Gmf predicted
      - Gmf measured
    * - tt
-     - 209.6 MHz
-     - 198.0 MHz
-     - +5.9 %
-     - 122.8 MHz
-     - 107.7 MHz
-     - 66.2 deg
-     - 65.1 deg
+     - 161.3 MHz
+     - 151.8 MHz
+     - +6.3 %
+     - 101.0 MHz
+     - 89.1 MHz
+     - 69.4 deg
+     - 68.4 deg
      - 1.477 mS
      - 1.395 mS
    * - slow_cold
-     - 176.5 MHz
-     - 169.7 MHz
-     - +4.0 %
-     - 107.9 MHz
-     - 96.9 MHz
-     - 68.5 deg
-     - 65.4 deg
+     - 135.8 MHz
+     - 130.2 MHz
+     - +4.3 %
+     - 88.8 MHz
+     - 80.2 MHz
+     - 71.4 deg
+     - 68.6 deg
      - 1.470 mS
      - 1.425 mS
    * - fast_hot
-     - 248.9 MHz
-     - 209.5 MHz
-     - +18.8 %
-     - 134.6 MHz
-     - 112.4 MHz
-     - 61.8 deg
-     - 62.1 deg
+     - 191.4 MHz
+     - 160.6 MHz
+     - +19.2 %
+     - 110.9 MHz
+     - 93.3 MHz
+     - 65.6 deg
+     - 65.7 deg
      - 1.427 mS
      - 1.235 mS
 
 The bandwidth is within 15 % at tt and slow_cold and misses at fast_hot. The miss
 follows the Gmf prediction, which is 16 % high at fast_hot, where the Gmf pair runs
-near triode: scaled by the measured Gmf, the predicted crossover would be 110 MHz
-against 112 MHz. The miss stands in ``signoff/pending`` under
-``blest:th-sky130-predict``. Before the body effect entered the Gmf formula, Gmf was
-12 to 19 % high at every corner and the bandwidth missed by 15 to 23 %.
+near triode. The miss stands in ``signoff/pending`` under ``blest:th-sky130-predict``.
+The predicted crossover is 11 to 19 % high for the same reason; the margins agree
+within 3 degrees.
+
+The bandwidth is 1.4 to 1.6 times Gmf / 2 pi C (99.4, 87.4 and 109.2 MHz): the hold
+loop peaks the closed track response near its own crossover, so the -3 dB point lies
+beyond the track crossover. Equation (3) still fixes C, and the loop model gives the
+figure that the ac bench measures.
 
 The phase margin was checked once by a second method at tt on the schematic: a 4 uA
-step at mid scale with the clock static overshoots by 2.2 %, which the second-order
-relation turns into 68.6 degrees, against 65.6 degrees from the loop bench at 128 uA
-(``tests/cases/loop/overshoot.sp`` after ``signoff sim signoff/th-sky130.toml loop
---schematic --corner tt``). The relation reads high here because the loop has poles
-above crossover beyond the second and vh first moves the wrong way through C.
+step at mid scale with the clock static overshoots its final value by 0.65 %, which the
+second-order relation turns into 71.8 degrees, against 68.4 degrees from the loop
+bench (worst of both channels and three inputs) at the same corner
+(``tests/cases/loop/overshoot.sp`` with its includes pointed at the folder of
+``signoff sim signoff/th-sky130.toml loop --schematic --corner tt``). The relation reads
+high because the loop has poles above crossover beyond the second, and ``vh`` first
+moves 0.4 mV the wrong way (against a 2.8 mV step) through C before it answers.
+
+After extraction
+----------------
+
+``signoff run signoff/th-sky130.toml`` with ``parasitics = "rc"`` at the commit named in
+Runs, on 2 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth
+     - settling
+     - supply current
+     - integrator gain
+     - phase margin
+   * - tt
+     - 363.3 MHz
+     - 212.9 LSB
+     - 1.694 mA
+     - 56.1 dB
+     - 66.1 deg
+   * - slow_cold
+     - 134.2 MHz
+     - 150.7 LSB
+     - 1.538 mA
+     - 43.6 dB
+     - 65.3 deg
+   * - fast_hot
+     - 316.0 MHz
+     - 7.49 LSB
+     - 1.840 mA
+     - 53.0 dB
+     - 62.4 deg
+   * - limit
+     - at least 110
+     - at most 0.5
+     - at most 2
+     - at least 40
+     - at least 60
+
+Bandwidth, supply current, integrator gain and the track-loop margin are met;
+settling is not, and stands in ``signoff/pending`` with these figures. The extracted ac
+response has no peak above its low-frequency value at slow_cold and peaks by 0.2 dB at
+tt and 0.7 dB at fast_hot, but it falls slowly: 0.85 at 100 MHz and 0.75 at 200 MHz at
+tt, so its -3 dB point (363 MHz) is far past the track crossover. With the wiring of
+the last extraction the loop model gives 194.0, 152.9 and 469.1 MHz (``rc_MHz``); it
+does not follow the extracted figure, which is set by the shape of that slow fall.
+
+Settling after extraction
+-------------------------
+
+The first cut lost its settling to ringing: its loop bench on the extracted netlist gave
+48.8, 53.9 and 55.3 degrees at tt, slow_cold and fast_hot and an integrator gain of
+-7.6 to 5.3 dB, so the loop was not an integrator. The new integrator has 43.6 to
+56.1 dB and 62.4 to 66.1 degrees after extraction, yet the full-scale step still
+fails. It fails worst when ``vh`` falls (input 0 to 256 uA: 213 and 64.3 LSB on the
+two channels at tt, 118 and 151 at slow_cold, 7.49 and 4.63 at fast_hot); the other
+direction is 0.15 to 2.46 LSB off (0.71 and 0.44 at tt).
+
+The cause, read from channel A at tt on the extracted netlist (signoff's step deck
+reduced to one block with ``wrdata`` of ``vh_a``, ``ga``, ``o1`` and ``o2``):
+
+1. The step charges ``g`` through C before the integrator answers. On the schematic
+   ``g`` rises 45 mV and ``o1`` 25 mV; after extraction the integrator answers about
+   0.35 ns later, ``g`` rises 100 mV and ``o1`` 80 mV.
+2. The second stage then pulls ``o2`` from 1.21 V down to 0.21 V, far below
+   ``vh`` + Vth, so the follower turns off and the Miller loop through it opens.
+   ``vh`` falls on the sink and boost currents alone.
+3. Full scale sits only about 0.1 V above the level where the Gmf pair turns off (the
+   window's lower edge). ``vh`` falls past it to 0.02 V, the track loop opens, and
+   ``vh`` swings between -0.04 and 0.79 V for the rest of the track phase. The held
+   value is 0.147 V against 0.328 V settled, and ``vh`` rings around 0.15 V with a
+   period of about 3 ns through the hold phase.
+
+Smaller steps on the same netlist settle: 0 to 128 uA undershoots by 14 mV and 0 to
+160 uA by 31 mV (13 and 23 % of the step), and both are within 0.5 LSB at the hold
+edge; 0 to 200 uA already fails. The small-signal loop is stable; the failure is the
+large-signal path of items 2 and 3, entered because the extracted loop is less damped
+than the schematic's.
+
+Where the extra delay comes from was found by removing parasitics from the C-only
+extraction of the same layout (channel A, tt, ``vh`` lowest and at the hold edge, where
+it settles at 0.343 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - lowest ``vh``
+     - ``vh`` at the hold edge
+   * - schematic
+     - 0.346 V
+     - 0.348 V
+   * - C-only extraction, as extracted
+     - -0.073 V
+     - 0.081 V
+   * - without the coupling capacitors (grounded ones kept)
+     - 0.128 V
+     - 0.291 V
+   * - without any capacitor on ``vh_a``
+     - 0.256 V
+     - 0.343 V
+   * - without any capacitor on ``ga``
+     - 0.073 V
+     - 0.276 V
+   * - without any wiring capacitor
+     - 0.268 V
+     - 0.343 V
+   * - without wiring capacitors and junction areas
+     - 0.302 V
+     - 0.343 V
+
+Wire resistance is not the cause (the C-only extraction fails as badly, 268 LSB at tt).
+The capacitance on ``vh`` matters most: about 0.38 pF of wiring (86 fF to ``vss``,
+70 fF to the other channel's ``vh``, 113 fF to ``g``) and the junctions of the 28 sink
+fingers, 8 follower fingers and the switches. The schematic netlist gives no junction
+areas, so its devices have none, and the schematic settles where the layout cannot.
+
+Attempts, each a whole RC sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - settling (tt, slow_cold, fast_hot)
+     - what else moved
+   * - 9 hold units, Cc 10 um, model without wiring
+     - up to 236 LSB
+     - bandwidth 322 to 368 MHz, phase margin 55.8 to 60.4 deg (misses at fast_hot)
+   * - 13 hold units, Cc 12 um
+     - 1.5 to 111 LSB
+     - bandwidth 101.3 MHz at slow_cold, under the 110 MHz limit
+   * - 11 hold units, Cc 10.5 um, model with the wiring (this design)
+     - 212.9, 150.7, 7.49 LSB
+     - all other rows met
+
+On an earlier sizing, halving or removing the boost device did not stop the
+oscillation, and 1 ns input edges instead of 0.1 ns still left 6.5 LSB. What is left to try,
+in a later issue: junction areas in the schematic netlist so that the schematic shows
+the failure; more room between full scale and the Gmf pair's turn-off; less
+capacitance on ``vh`` (the sink is 28 fingers at L = 1 um, and the two channels' ``vh``
+wires run side by side); an output stage that can sink without turning the follower
+off.
+
+Runs
+----
+
+RUNS_PLACEHOLDER

@@ -9,28 +9,35 @@ log carries the same figure for each run.
 Recorded run
 ------------
 
-The run was made in a fresh clone of commit b91374a, after ``make`` had built the
+The run was made in the working tree at commit 477927a (the two-stage integrator,
+eleven hold units, Cc 10.5 um, ``parasitics = "rc"``), after ``make all`` had built the
 tables, the sizing, the netlist and the layout::
 
-    taskset -c 0,1 make all
+    make all
     taskset -c 0,1 signoff run signoff/th-sky130.toml
+
+Schematic simulations and ngspice probes ran on the other six cores at the same time,
+so the figure may read a little high against an idle machine.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - time
-   * - drc, lvs and pex
-     - 12 s
-   * - spec (ac, step and supply at tt, slow_cold and fast_hot, extracted)
-     - 695 s
+   * - lock, lvs, drc and pex (RC)
+     - 30 s
+   * - spec (ac, step, supply and the loop command at tt, slow_cold and fast_hot,
+       extracted with wire resistance)
+     - 1981 s
    * - whole run
-     - 695 s (11.6 minutes)
+     - 2011 s (33.5 minutes)
 
-The step bench dominates (four copies of the block, 20 ps step, 199 ns). The lock check
-read N/A in that clone, because the clone has no ``../shared/lock`` beside it. The
-three benches of issue 3 and the 30-sample offset run will add to this, so their
-transients are set from this figure.
+The first cut's C-only run took 695 s. Wire resistance multiplies the extracted
+netlist's nodes; ``[spice] options = "klu"`` keeps its operating point at about 10 s
+(206 s with the default solver), and the step and supply transients use a 100 ps
+maximum step (20 ps before), which moved the schematic's settling figures by under
+0.05 LSB. The three benches of issue 3 and the 30-sample offset run will add to this,
+so their transients are set from this figure.
 
 Results of the recorded run
 ---------------------------
@@ -42,19 +49,26 @@ Results of the recorded run
      - bw_mhz
      - settle_lsb
      - idd_ma
-     - lsb_mv
-   * - slow_cold
-     - 326.7
-     - 0.452
-     - 1.522
-     - 0.826
+     - gain_db
+     - phase_margin_deg
    * - tt
-     - 327.1
-     - 0.947
-     - 1.678
-     - 0.802
+     - 363.3
+     - 212.9
+     - 1.694
+     - 56.1
+     - 66.1
+   * - slow_cold
+     - 134.2
+     - 150.7
+     - 1.538
+     - 43.6
+     - 65.3
    * - fast_hot
-     - 233.7
-     - 1.187
-     - 1.776
-     - 0.898
+     - 316.0
+     - 7.49
+     - 1.840
+     - 53.0
+     - 62.4
+
+The layout's bounding box is 34596 um2. Why settling fails is in The integrator
+amplifier, Settling after extraction.

@@ -167,6 +167,25 @@ test integrator-4.6 {Cc is the smallest square that keeps the hold margin} -body
     set result
 } -result {0 1}
 
+test integrator-4.7 {every corner has a schematic bandwidth of its own, apart from the wired one} -body {
+    set ok 1
+    dict for {corner fields} [dict get $sizing report] {
+        if {[dict get $fields schematic] <= 0 || abs([dict get $fields schematic] / [dict get $fields bandwidth] - 1) < 0.01} {
+            set ok 0
+        }
+    }
+    set ok
+} -result 1
+
+test integrator-4.8 {unwired zeroes every wiring node and keeps the rest} -body {
+    set bare [blest::size::unwired {node_cap_pf 0.02 wiring_pf {iin 0.15 g 0.19}}]
+    list [dict get $bare node_cap_pf] [dict get $bare wiring_pf]
+} -result {0.02 {iin 0 g 0}}
+
+test integrator-4.9 {a spec without wiring allowances fails} -body {
+    catch {blest::size::unwired {node_cap_pf 0.02}}
+} -result 1
+
 test integrator-4.5 {the follower sink covers the full-scale peak} -body {
     expr {[dict get $sizing summary quiescent] >= 256e-6}
 } -result 1
