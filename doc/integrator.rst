@@ -338,4 +338,16 @@ off.
 Runs
 ----
 
-RUNS_PLACEHOLDER
+The netlist, the layout and the benches are the same at commits 477927a and badf8b1;
+badf8b1 adds the ``sch_MHz`` column to the sizing report.
+
+- Sizing report figures: ``bin/blest size sky130 th`` at badf8b1.
+- Schematic figures: ``signoff sim signoff/th-sky130.toml BENCH --schematic --corner C``
+  for ``ac``, ``loop``, ``step`` and ``supply`` at the three corners, in a copy of the
+  tree at 477927a after ``make all``.
+- Extracted figures: ``signoff run signoff/th-sky130.toml`` at 477927a (Sign-off time,
+  Recorded run), and the ngspice probes of Settling after extraction on copies
+  of that run's step and ac decks and cells; the C-only netlist came from ``signoff sim
+  signoff/th-sky130.toml step --corner tt`` with ``parasitics = "c"`` in a scratch copy.
+- The probes are not in CI. The two earlier sizings of the attempts table were
+  signed off on commits before 477927a and are not repeated here.
