@@ -328,9 +328,55 @@ Attempts, each a whole RC sign-off run:
      - all other rows met
 
 On an earlier sizing, halving or removing the boost device did not stop the
-oscillation, and 1 ns input edges instead of 0.1 ns still left 6.5 LSB. What is left to try,
-in a later issue: junction areas in the schematic netlist so that the schematic shows
-the failure; more room between full scale and the Gmf pair's turn-off; less
+oscillation, and 1 ns input edges instead of 0.1 ns still left 6.5 LSB.
+
+Two more findings point at the fix. The extracted LSB is 0.852, 0.830 and 1.034 mV at
+tt, slow_cold and fast_hot against 0.717, 0.702 and 0.810 mV on the schematic: Gmf is
+16 to 22 % low after RC extraction, so full scale reaches further down towards the
+Gmf pair's turn-off. A nodal solve of the extracted resistor network of ``gmf.s1`` and
+``gmf.s2`` gives 90.5 and 82.1 ohm from the degeneration resistor's terminals to the
+pair sources, 65 ohm of it in the resistor's contact head, so the degeneration is
+about 819 ohm after extraction against 646 ohm drawn. And the follower needs more
+current to answer the step. Probes on the RC netlist (signoff's step deck with the
+two rising-and-falling blocks, error of channel A's held value at 98 ns against the
+next held value; devices were added by repeating extracted device lines, without
+wiring of their own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the extracted netlist
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none (the sign-off figures)
+     - 212.9 LSB
+     - 118 LSB
+     - 7.49 LSB
+   * - wire resistance of ``gmf.s1`` and ``gmf.s2`` cut to 1 %
+     - 242 LSB
+     - 230 LSB
+     - 7.60 LSB
+   * - wire resistance cut, and the second stage doubled (80 uA)
+     - 61.5 LSB
+     - 135 LSB
+     - 1.15 LSB
+   * - wire resistance cut, and the follower sink 1.25 times (350 uA)
+     - 6.98 LSB
+     - 15.4 LSB
+     - 1.09 LSB
+   * - all three
+     - 1.06 LSB
+     - 0.94 LSB
+     - 1.24 LSB
+
+With all three, ``vh`` no longer falls past the Gmf pair's turn-off (lowest 0.304 V at
+tt), but the held value is still about 1 LSB off at every corner (the falling
+direction 0.58 to 1.11 LSB), and the extra 220 uA would take the extracted supply
+current at fast_hot to about 2.06 mA, over the 2 mA limit. What is left to try,
+in a later issue: the sizer shortening the degeneration resistor by the wiring that
+the last extraction found, as it already counts wiring capacitance; junction areas in
+the schematic netlist so that the schematic shows the failure; more room between full scale and the Gmf pair's turn-off; less
 capacitance on ``vh`` (the sink is 28 fingers at L = 1 um, and the two channels' ``vh``
 wires run side by side); an output stage that can sink without turning the follower
 off.
