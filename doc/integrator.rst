@@ -81,9 +81,9 @@ named in Runs, below):
 At slow_cold the pair source is 1.37 V, which leaves 0.25 V for the tail, and the
 top of ``o2`` is set by the follower (0.76 V of Vgs at 280 uA and 0.5 V of source
 voltage) against the load's 0.33 V. There is no room for a cascode there, which is why
-the gain comes from a second stage. At fast_hot the pair drain (0.58 V) is within
-|Vtp| + Vds,sat of the gate, and the sink keeps its saturation down to ``vh`` near
-0.1 V because it runs at 2 uA/um.
+the gain comes from a second stage. At fast_hot the pair drain (0.58 V) is within the
+pfet threshold magnitude plus Vds,sat of the gate, and the sink keeps its saturation
+down to ``vh`` near 0.1 V because it runs at 2 uA/um.
 
 The window's lower edge at fast_hot is no longer the sink but the Gmf pair. The
 device that carries the most current has its drain on the Gmf mirror diode (0.54 V)
