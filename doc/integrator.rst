@@ -373,7 +373,14 @@ wiring of their own):
 With all three, ``vh`` no longer falls past the Gmf pair's turn-off (lowest 0.304 V at
 tt), but the held value is still about 1 LSB off at every corner (the falling
 direction 0.58 to 1.11 LSB), and the extra 220 uA would take the extracted supply
-current at fast_hot to about 2.06 mA, over the 2 mA limit. What is left to try,
+current at fast_hot to about 2.06 mA, over the 2 mA limit. That last LSB is no longer
+the tracking channel's settling. At tt, ``vh_a`` at the hold edge (75 ns) is within
+0.06 mV (0.08 LSB) of its value at the next hold edge; the error enters in the hold
+phase, while channel B of the same block acquires its own full-scale step. ``vh_a``
+then moves by up to 9 mV and comes back to within 0.7 mV of the later held value, 15 ns
+into the hold phase, and stays there. A 12 um Miller capacitor changed the figures by
+less than 0.15 LSB and 13 hold units by less than 0.15 LSB; the extracted ``vh_a`` to
+``vh_b`` (70 fF) and ``ga`` to ``gb`` (34 fF) couplings are the first suspects. What is left to try,
 in a later issue: the sizer shortening the degeneration resistor by the wiring that
 the last extraction found, as it already counts wiring capacitance; junction areas in
 the schematic netlist so that the schematic shows the failure; more room between full scale and the Gmf pair's turn-off; less
