@@ -379,7 +379,7 @@ the tracking channel's settling. At tt, ``vh_a`` at the hold edge (75 ns) is wit
 phase, while channel B of the same block acquires its own full-scale step. ``vh_a``
 then moves by up to 9 mV and comes back to within 0.7 mV of the later held value, 15 ns
 into the hold phase, and stays there. A 12 um Miller capacitor changed the figures by
-less than 0.15 LSB and 13 hold units by less than 0.15 LSB; the extracted ``vh_a`` to
+less than 0.2 LSB and 13 hold units by less than 0.15 LSB; the extracted ``vh_a`` to
 ``vh_b`` (70 fF) and ``ga`` to ``gb`` (34 fF) couplings are the first suspects. What is left to try,
 in a later issue: the sizer shortening the degeneration resistor by the wiring that
 the last extraction found, as it already counts wiring capacitance; junction areas in
