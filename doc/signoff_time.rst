@@ -72,3 +72,43 @@ Results of the recorded run
 
 The layout's bounding box is 34596 um2. Why settling fails is in The integrator
 amplifier, Settling after extraction.
+
+CI on a clean clone
+-------------------
+
+``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` in a fresh clone of commit 94b76d3 (the
+same design) took 2028 s for ``make check`` (33.8 minutes; the sign-off run 1964 s) and
+ended SIGNOFF OPEN with every failing row on the pending list. Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bw_mhz
+     - settle_lsb
+     - idd_ma
+     - gain_db
+     - phase_margin_deg
+   * - tt
+     - 362.4
+     - 208.2
+     - 1.694
+     - 56.1
+     - 66.2
+   * - slow_cold
+     - 134.7
+     - 148.8
+     - 1.538
+     - 43.6
+     - 65.4
+   * - fast_hot
+     - 315.5
+     - 7.16
+     - 1.840
+     - 53.0
+     - 62.4
+
+The two extractions of the same layout split the RC network of some nets differently
+(the terminal numbering of ``vh_a`` differs between the two netlists), which moves the
+small-signal figures by under 0.1 % and the settling figures, which come from a
+large-signal oscillation, by 1 to 4 %.
