@@ -110,5 +110,5 @@ ended SIGNOFF OPEN with every failing row on the pending list. Its figures:
 
 The two extractions of the same layout split the RC network of some nets differently
 (the terminal numbering of ``vh_a`` differs between the two netlists), which moves the
-small-signal figures by under 0.1 % and the settling figures, which come from a
-large-signal oscillation, by 1 to 4 %.
+small-signal figures by under 0.5 % and the settling figures, which come from a
+large-signal oscillation, by 1 to 5 %.
