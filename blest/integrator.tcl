@@ -239,6 +239,90 @@ proc blest::size::carg {a} {
     return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / $blest::size::pi}]
 }
 
+# AMPLIFIER POLES
+# The amplifier alone, from g to vh, with g held by a source: C then loads vh
+# to ground and Cc stays in its Miller place.  Its poles are the roots of
+# det(G + sC), a cubic in s, whose coefficients come from the determinant at
+# four points of s in units of 2 pi 100 MHz.
+
+proc blest::size::det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+proc blest::size::pencil {conductances capacitances x} {
+    set rows {}
+    foreach grow $conductances crow $capacitances {
+        lappend rows [lmap gvalue $grow cvalue $crow {expr {$gvalue + $x * $cvalue}}]
+    }
+    return [det3 $rows]
+}
+
+# Roots of a3 x^3 + a2 x^2 + a1 x + a0 by the Durand-Kerner iteration.
+proc blest::size::cubic_roots {a3 a2 a1 a0} {
+    if {$a3 == 0} {
+        blest::fail "the amplifier model has fewer than three poles"
+    }
+    set coefficients [list [expr {double($a2) / $a3}] [expr {double($a1) / $a3}] [expr {double($a0) / $a3}]]
+    set roots [list {1.0 0.0} {0.4 0.9} {-0.65 0.72}]
+    for {set round 0} {$round < 500} {incr round} {
+        set next {}
+        foreach root $roots index {0 1 2} {
+            set value {1.0 0.0}
+            foreach coefficient $coefficients {
+                set value [cadd [cmul $value $root] [list $coefficient 0.0]]
+            }
+            set denominator {1.0 0.0}
+            foreach other $roots oindex {0 1 2} {
+                if {$oindex != $index} {
+                    set denominator [cmul $denominator [cadd $root [cmul {-1.0 0.0} $other]]]
+                }
+            }
+            lappend next [cadd $root [cmul {-1.0 0.0} [cdiv $value $denominator]]]
+        }
+        set roots $next
+    }
+    return $roots
+}
+
+# Poles as {frequency_hz q}, lowest first; a real pole has q 0.5 or less and
+# a complex pair appears once.
+proc blest::size::amplifier_poles {amplifier caps} {
+    variable pi
+    dict with amplifier {}
+    dict with caps {}
+    set conductances [list [list $g1 0 0] [list $gm2 $g2 0] [list 0 [expr {-$gm_f}] $go]]
+    set capacitances [list [list [expr {$c1 + $comp}] 0 [expr {-$comp}]] [list 0 $c2 0] \
+        [list [expr {-$comp}] 0 [expr {$comp + $hold + $hold_load}]]]
+    set unit [expr {2 * $pi * 1e8}]
+    set scaled [lmap row $capacitances {lmap value $row {expr {$value * $unit}}}]
+    set p0 [pencil $conductances $scaled 0]
+    set p1 [pencil $conductances $scaled 1]
+    set m1 [pencil $conductances $scaled -1]
+    set p2 [pencil $conductances $scaled 2]
+    set a2 [expr {($p1 + $m1) / 2 - $p0}]
+    set odd [expr {($p1 - $m1) / 2}]
+    set a3 [expr {($p2 - $p0 - 4 * $a2 - 2 * $odd) / 6}]
+    set a1 [expr {$odd - $a3}]
+    set poles {}
+    foreach root [cubic_roots $a3 $a2 $a1 $p0] {
+        lassign $root real imaginary
+        if {$imaginary < -1e-9 * hypot($real, $imaginary)} {
+            continue
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set q [expr {$real < 0 ? $magnitude / (-2 * $real) : Inf}]
+        if {abs($imaginary) <= 1e-9 * $magnitude} {
+            set q [expr {$real < 0 ? 0.5 : Inf}]
+        }
+        lappend poles [list [expr {$magnitude * 1e8}] $q]
+    }
+    return [lsort -real -index 0 $poles]
+}
+
 # LOOP MODEL
 # Nodal analysis of one integrator: o1, o2, vh and, for the track loop, g.
 # Each row is a KCL equation in admittances; the last column is the source.
@@ -390,7 +474,7 @@ proc blest::size::loop_figures {amplifier caps gmf switch node} {
         lappend magnitude(closed) [expr {$closed / $reference}]
         lappend phase(closed) 0
     }
-    set result [dict create gbw $gbw]
+    set result [dict create gbw $gbw poles [amplifier_poles $values $caps]]
     foreach name {hold track} {
         set found [crossing $frequencies $magnitude($name) $phase($name) 1.0]
         if {$found eq ""} {

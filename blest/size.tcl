@@ -436,6 +436,20 @@ proc blest::size::report {kit sizing} {
             [expr {$gbw / 1e6}] [expr {$hold_crossover / 1e6}] $hold_margin \
             [expr {$track_crossover / 1e6}] $track_margin]
     }
+    lappend lines "" "Amplifier poles (g to vh with C to ground and Cc in place, at mid scale; a complex pair shows once,"
+    lappend lines "with its natural frequency and Q)"
+    lappend lines [format "%-10s %9s %6s %9s %6s %9s %6s" corner p1_MHz q1 p2_MHz q2 p3_MHz q3]
+    dict for {corner fields} $report {
+        set cells {}
+        foreach pole [dict get $fields poles] {
+            lassign $pole frequency q
+            lappend cells [format "%9.3g %6.2f" [expr {$frequency / 1e6}] $q]
+        }
+        while {[llength $cells] < 3} {
+            lappend cells [format "%9s %6s" - -]
+        }
+        lappend lines [format "%-10s %s" $corner [join $cells " "]]
+    }
     lappend lines "" "Predicted figures (eq3_MHz is Gmf / 2 pi C; sch_MHz and rc_MHz the -3 dB point of the loop model"
     lappend lines "without wiring, against the schematic, and with the wiring of the last extraction; margin from rc_MHz)"
     lappend lines [format "%-10s %7s %7s %8s %8s %8s %8s %8s %9s %8s" corner gm_mS Rs_ohm Gmf_mS C_pF eq3_MHz sch_MHz rc_MHz \

@@ -118,6 +118,41 @@ capacitor up to 30 um keeps the hold margin. The report prints the track bandwid
 the loop model twice: without the wiring (``sch_MHz``, for the schematic) and with it
 (``rc_MHz``).
 
+The report also prints the amplifier's own poles at mid scale: ``g`` to ``vh`` with
+``g`` held, so that C loads ``vh`` to ground and Cc stays in its Miller place. They are
+the roots of det(G + sC) over ``o1``, ``o2`` and ``vh``. From the sizing report at the
+commit named in Runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dominant pole
+     - gm1 / (2 pi Cc) over the mid-scale gain
+     - complex pair
+     - its Q
+   * - tt
+     - 0.741 MHz
+     - 0.806 MHz
+     - 425 MHz
+     - 1.24
+   * - slow_cold
+     - 0.93 MHz
+     - 1.01 MHz
+     - 477 MHz
+     - 1.28
+   * - fast_hot
+     - 1.06 MHz
+     - 1.17 MHz
+     - 370 MHz
+     - 1.16
+
+The node capacitances include the wiring allowances. The dominant pole is the hand
+figure within 10 %, and ``tests/integrator.test`` checks that at every corner (15 %)
+and checks the root finder against ngspice's pole-zero analysis of the same
+small-signal circuit. The complex pair has a Q above 1 at every corner, a resonance
+of the amplifier's own loop between 370 and 477 MHz.
+
 Prediction against the schematic
 --------------------------------
 

@@ -104,6 +104,69 @@ test integrator-3.4 {a summing-node capacitance ahead of the switch costs track 
     expr {[dict get $loaded track_margin] < [dict get $clean track_margin] - 5}
 } -result 1
 
+# AMPLIFIER POLES
+
+test integrator-5.1 {three separate poles come back lowest first, whichever node holds the lowest} -body {
+    set caps {c1 1e-13 c2 1e-13 comp 0 hold 2e-12 hold_load 0}
+    set first [blest::size::amplifier_poles {gm2 0 gm_f 0 g1 1e-5 g2 2e-5 go 4e-3} $caps]
+    set second [blest::size::amplifier_poles {gm2 0 gm_f 0 g1 2e-5 g2 1e-5 go 4e-3} $caps]
+    set expected [list [expr {1e-5 / 1e-13 / (2 * $blest::size::pi)}] [expr {2e-5 / 1e-13 / (2 * $blest::size::pi)}] \
+        [expr {4e-3 / 2e-12 / (2 * $blest::size::pi)}]]
+    set ok 1
+    foreach poles [list $first $second] {
+        foreach pole $poles frequency $expected {
+            if {![near [lindex $pole 0] $frequency 1e-6] || [lindex $pole 1] != 0.5} {
+                set ok 0
+            }
+        }
+    }
+    set ok
+} -result 1
+
+# The same small-signal circuit as a netlist of conductances, controlled
+# sources and capacitors, through ngspice's pole-zero analysis.
+test integrator-5.2 {the poles agree with ngspice pz on the same circuit} -body {
+    set amplifier {gm2 4e-4 gm_f 4e-3 g1 1e-5 g2 1e-5 go 4e-3}
+    set caps {c1 1e-13 c2 7.5e-14 comp 2e-13 hold 2.5e-12 hold_load 0.2e-12}
+    set folder [file join [temporaryDirectory] poles]
+    file mkdir $folder
+    set deck [file join $folder pz.sp]
+    set out [open $deck w]
+    puts $out "* amplifier poles, second method\nvin g 0 dc 0 ac 1\ngin 0 o1 g 0 1e-3\nr1 o1 0 1e5\nc1 o1 0 1e-13"
+    puts $out "cc o1 vh 2e-13\ng2 o2 0 o1 0 4e-4\nr2 o2 0 1e5\nc2 o2 0 7.5e-14\ngf 0 vh o2 0 4e-3\nro vh 0 250"
+    puts $out "ch vh 0 2.7e-12\n.control\npz g 0 vh 0 vol pol\nprint all\n.endc\n.end"
+    close $out
+    set log [exec ngspice -b $deck 2>@1]
+    set spice {}
+    foreach {- real imaginary} [regexp -all -inline {pole\(\d\) = ([-0-9.e+]+),\s*([-0-9.e+]+)} $log] {
+        if {$imaginary >= 0} {
+            lappend spice [list [expr {hypot($real, $imaginary) / (2 * $blest::size::pi)}] \
+                [expr {$imaginary == 0 ? 0.5 : hypot($real, $imaginary) / (-2 * $real)}]]
+        }
+    }
+    set spice [lsort -real -index 0 $spice]
+    set model [blest::size::amplifier_poles $amplifier $caps]
+    set ok [expr {[llength $spice] == 2 && [llength $model] == 2}]
+    foreach a $model b $spice {
+        if {![near [lindex $a 0] [lindex $b 0] 1e-3] || ![near [lindex $a 1] [lindex $b 1] 1e-3]} {
+            set ok 0
+        }
+    }
+    list $ok [format %.3g [lindex $model 1 1]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] poles]
+} -result {1 1.44}
+
+test integrator-5.3 {an amplifier without its follower conductance fails} -body {
+    catch {blest::size::amplifier_poles {gm2 4e-4 gm_f 4e-3 g1 1e-5 g2 1e-5} \
+        {c1 1e-13 c2 7.5e-14 comp 2e-13 hold 2.5e-12 hold_load 0.2e-12}}
+} -result 1
+
+test integrator-5.4 {no capacitance at all fails rather than giving poles} -body {
+    failure {blest::size::amplifier_poles {gm2 4e-4 gm_f 4e-3 g1 1e-5 g2 1e-5 go 4e-3} \
+        {c1 0 c2 0 comp 0 hold 0 hold_load 0}}
+} -result {BLEST {the amplifier model has fewer than three poles}}
+
 # WHOLE SIZING
 # These read build/sky130/tables, which `make` writes before the tests run.
 
@@ -171,6 +234,18 @@ test integrator-4.7 {every corner has a schematic bandwidth of its own, apart fr
     set ok 1
     dict for {corner fields} [dict get $sizing report] {
         if {[dict get $fields schematic] <= 0 || abs([dict get $fields schematic] / [dict get $fields bandwidth] - 1) < 0.01} {
+            set ok 0
+        }
+    }
+    set ok
+} -result 1
+
+test integrator-4.10 {the dominant pole is gm1/Cc over the DC gain within 15 % at every corner} -body {
+    set ok 1
+    dict for {corner fields} [dict get $sizing report] {
+        set hand [expr {[dict get $fields gbw] / pow(10, [lindex [dict get $fields gains] 1] / 20.0)}]
+        set model [lindex [dict get $fields poles] 0 0]
+        if {abs($model / $hand - 1) > 0.15} {
             set ok 0
         }
     }
