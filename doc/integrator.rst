@@ -429,7 +429,7 @@ Runs
 The netlist, the layout and the benches are the same at commits 477927a and badf8b1;
 badf8b1 adds the ``sch_MHz`` column to the sizing report.
 
-- Sizing report figures: ``bin/blest size sky130 th`` at badf8b1.
+- Sizing report figures: ``bin/blest size sky130 th`` at badf8b1, and the amplifier poles at 43b354b.
 - Schematic figures: ``signoff sim signoff/th-sky130.toml BENCH --schematic --corner C``
   for ``ac``, ``loop``, ``step`` and ``supply`` at the three corners, in a copy of the
   tree at 477927a after ``make all``.
