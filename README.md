@@ -22,8 +22,8 @@ The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `
 Blocks of the SKY130 cell:
 
 - Gmf: pfet_01v8_lvt pair with split tails and a res_high_po_1p41 degeneration resistor, nfet_01v8_lvt mirror load.
-- Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink from `vbn`. A MIM Miller capacitor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
-- Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents, and `vbn` (follower sinks) from a low-density nfet_01v8 diode, so the sinks saturate near 0.1 V.
+- Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink. Each integrator biases its own sink from a 10 uA leg into a low-density nfet_01v8 diode, so the sink saturates near 0.1 V. A MIM Miller capacitor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
+- Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents.
 - Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator.
 
 ## Set-up
@@ -45,7 +45,7 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
 
-The sizing record, the netlist, the report and the benches are generated and committed. Each names the command that wrote it in its first line.
+The sizing record, the netlist, the report and the benches are generated and committed. The sizing report gives, per corner, the headroom stack, the integrator's gain and own poles, both loops' crossover and margin, the predicted Gmf and track bandwidth (with and without the wiring of the last extraction), the supply current and the switch charge. Each names the command that wrote it in its first line.
 
 The loop bench is a command bench: signoff runs `bin/blest loop sky130` at every corner, which cuts the extracted (or schematic) netlist at the Gmf gate, inserts a series AC source there, and prints the integrator gain (`gain_db`) and the track-loop phase margin (`phase_margin_deg`). The sign-off configuration extracts the block with wire resistance (`parasitics = "rc"`).
 
