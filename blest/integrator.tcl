@@ -288,8 +288,8 @@ proc blest::size::cubic_roots {a3 a2 a1 a0} {
     return $roots
 }
 
-# Poles as {frequency_hz q}, lowest first; a real pole has q 0.5 or less and
-# a complex pair appears once.
+# Poles as {frequency_hz q}, lowest first; a real pole shows q 0.5, a pole in
+# the right half-plane q Inf, and a complex pair appears once.
 proc blest::size::amplifier_poles {amplifier caps} {
     variable pi
     dict with amplifier {}
