@@ -28,7 +28,9 @@ Review of the first plan
        charge, and the switch pole is checked against 3 x f3dB at every corner.
      - ``tests/size.test`` (size-2.1 to size-2.4, one case on each side of the overdrive
        and pole bounds, and size-3.7 for a bound no diode can meet); the charge table of the
-       sizing report; the bandwidth and settling rows at slow_cold.
+       sizing report; the bandwidth and settling rows at slow_cold; the phase_margin
+       row, whose loop bench keeps the steering switch inside the loop (65.3 deg at
+       slow_cold after RC extraction, ``signoff run signoff/th-sky130.toml`` at 477927a).
    * - R2
      - A constant-gm bias spreads the branch currents 2.2 times over the corners.
      - serious
