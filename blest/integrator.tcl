@@ -160,6 +160,21 @@ proc blest::size::corner_loops {spec plan corner vdd vri vrg hold gmf passives a
     return [list $middle $comp [loop_figures $middle $caps $gmf $switch [summing_cap $spec $plan]]]
 }
 
+# True when the hold or the track loop (loop) misses limit degrees at any
+# corner with count hold units; it stops at the first corner that misses.
+proc blest::size::misses_margin {spec plan corners windows predicted passives amplifier count loop limit} {
+    dict for {corner fields} $corners {
+        set hold [expr {$count * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
+        set loops [lindex [corner_loops $spec $plan $corner [dict get $fields vdd] \
+            [dict get $windows $corner vri] [dict get $windows $corner vrg] $hold \
+            [dict get $predicted $corner gmf] $passives $amplifier] 2]
+        if {[dict get $loops ${loop}_margin] < $limit} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # COMPENSATION
 # The Miller capacitor grows (a square MIM unit, 0.5 um at a time) until the
 # hold loop keeps its phase margin at every corner with the hold units that
@@ -170,18 +185,7 @@ proc blest::size::compensation {spec plan corners windows predicted passives amp
     for {set side 8.0} {$side <= 30.0} {set side [expr {$side + 0.5}]} {
         dict set plan integ.comp w $side
         dict set plan integ.comp l $side
-        set short 0
-        dict for {corner fields} $corners {
-            set hold [expr {$units * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
-            set loops [lindex [corner_loops $spec $plan $corner [dict get $fields vdd] \
-                [dict get $windows $corner vri] [dict get $windows $corner vrg] $hold \
-                [dict get $predicted $corner gmf] $passives $amplifier] 2]
-            if {[dict get $loops hold_margin] < $limit} {
-                set short 1
-                break
-            }
-        }
-        if {!$short} {
+        if {![misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $units hold $limit]} {
             break
         }
     }
@@ -195,18 +199,7 @@ proc blest::size::compensation {spec plan corners windows predicted passives amp
 proc blest::size::margin_units {spec plan corners windows predicted passives amplifier units} {
     set limit [dict get $spec phase_margin_deg]
     for {set count $units} {$count < $units + 8} {incr count} {
-        set short 0
-        dict for {corner fields} $corners {
-            set hold [expr {$count * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
-            set loops [lindex [corner_loops $spec $plan $corner [dict get $fields vdd] \
-                [dict get $windows $corner vri] [dict get $windows $corner vrg] $hold \
-                [dict get $predicted $corner gmf] $passives $amplifier] 2]
-            if {[dict get $loops track_margin] < $limit} {
-                set short 1
-                break
-            }
-        }
-        if {!$short} {
+        if {![misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $count track $limit]} {
             return $count
         }
     }

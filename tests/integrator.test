@@ -261,6 +261,31 @@ test integrator-4.9 {a spec without wiring allowances fails} -body {
     catch {blest::size::unwired {node_cap_pf 0.02}}
 } -result 1
 
+test integrator-4.11 {a margin limit just over the least corner misses, just under it does not} -body {
+    set plan [dict get $sizing plan]
+    set report [dict get $sizing report]
+    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+    set units [dict get $plan integ.hold units]
+    set least Inf
+    dict for {corner fields} $report {
+        set least [expr {min($least, [dict get $fields track_margin])}]
+    }
+    lmap limit [list [expr {$least + 0.01}] [expr {$least - 0.01}]] {
+        blest::size::misses_margin $spec $plan $corners $report $report $passives $amplifier $units track $limit
+    }
+} -result {1 0}
+
+test integrator-4.12 {a loop that the model does not know fails} -body {
+    set plan [dict get $sizing plan]
+    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+    catch {blest::size::misses_margin $spec $plan $corners [dict get $sizing report] [dict get $sizing report] \
+        $passives $amplifier [dict get $plan integ.hold units] outer 60}
+} -result 1
+
 test integrator-4.5 {the follower sink covers the full-scale peak} -body {
     expr {[dict get $sizing summary quiescent] >= 256e-6}
 } -result 1
