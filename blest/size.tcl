@@ -3,6 +3,7 @@ namespace eval blest::size {
     variable tail_factor 3.0     ;# Gmf tail current over half of full scale
     variable clock_ma 0.05       ;# clock generator, from the supply budget
     variable node_cap_f 0.3e-12  ;# summing node: source capacitance and parasitic allowance
+    variable finger_um 5.0       ;# widest finger of a steering switch half
 }
 
 # CHECKS
@@ -93,13 +94,27 @@ proc blest::size::pair_values {plan corner vdd vrg current} {
     return [list $gm [expr {abs($body)}]]
 }
 
-# Net charge that the steering switch leaves on the integrator input when it
-# opens: half of each channel charge plus the overlap charge of the full gate
-# swing, electrons from the nfet against holes from the pfet.
-proc blest::size::switch_charge {n_width n_on n_off n_overdrive p_width p_on p_off p_overdrive vdd} {
-    set n [expr {$n_width * (0.5 * $n_on * max(0.0, $n_overdrive) + 0.5 * $n_off * $vdd)}]
-    set p [expr {$p_width * (0.5 * $p_on * max(0.0, $p_overdrive) + 0.5 * $p_off * $vdd)}]
-    return [expr {$p - $n}]
+# Charge that one half of the steering switch leaves on the integrator input
+# as its gate swings off.  While the gate still has overdrive the channel
+# conducts, so the channel charge and the overlap charge of that part of the
+# swing (on, the whole gate capacitance) split evenly between the two sides.
+# The rest of the swing reaches the input through its own overlap alone.
+proc blest::size::half_charge {width on overlap overdrive vdd} {
+    set conducting [expr {max(0.0, min($overdrive, $vdd))}]
+    return [dict create \
+        channel [expr {$width * 0.5 * $on * $conducting}] \
+        overlap [expr {$width * $overlap * ($vdd - $conducting)}]]
+}
+
+# Both halves at one corner: the parts and the net charge, electrons from the
+# nfet against holes from the pfet, left on the integrator input.
+proc blest::size::switch_charge {terms n_width p_width} {
+    dict with terms {}
+    set n [half_charge $n_width $n_on $n_overlap $n_overdrive $vdd]
+    set p [half_charge $p_width $p_on $p_overlap $p_overdrive $vdd]
+    return [dict create n_channel [dict get $n channel] n_overlap [dict get $n overlap] \
+        p_channel [dict get $p channel] p_overlap [dict get $p overlap] \
+        net [expr {[dict get $p channel] + [dict get $p overlap] - [dict get $n channel] - [dict get $n overlap]}]]
 }
 
 # TABLE HELPERS
@@ -283,34 +298,19 @@ proc blest::size::design {spec plan corners passives} {
     }
     dict set plan integ.hold units $units
 
-    # steering switch: pfet width for the smallest worst-corner charge, never
-    # wider than the nfet, which carries the current at every corner
-    set best {}
-    set widest [expr {int(floor(2 * [width $plan steer.n]))}]
-    for {set step 1} {$step <= $widest} {incr step} {
-        set p_width [expr {0.5 * $step}]
-        set worst 0.0
-        dict for {corner fields} $corners {
-            set vdd [dict get $fields vdd]
-            set vri [dict get $windows $corner vri]
-            set charge [corner_charge $plan $corner $vdd $vri $p_width]
-            set worst [expr {max($worst, abs($charge))}]
-        }
-        if {$best eq "" || $worst < [lindex $best 1]} {
-            set best [list $p_width $worst]
-        }
-    }
-    dict set plan steer.p w [lindex $best 0]
-    # Cc for the hold loop and units for the track loop depend on each other
+    # Cc and hold units with the kit's nfet, then the switch narrowed as far as
+    # those units keep the track margin, then Cc and units again
+    set candidates [switch_candidates $spec $plan $corners $windows]
+    set plan [use_switch $plan [lindex $candidates end]]
     set fewest $units
-    for {set round 0} {$round < 6} {incr round} {
-        set plan [compensation $spec $plan $corners $windows $predicted $passives $amplifier $units]
-        set next [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
-        if {$next == $units} {
-            break
-        }
-        set units $next
-    }
+    set units [loops $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
+    set plan [dict get $units plan]
+    set switch [narrowest_switch $spec $plan $corners $windows $predicted $passives $amplifier \
+        [dict get $units units] $candidates]
+    set plan [use_switch $plan $switch]
+    set units [loops $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
+    set plan [dict get $units plan]
+    set units [dict get $units units]
     dict set plan integ.hold units $units
 
     # per-corner predictions and checks
@@ -329,9 +329,9 @@ proc blest::size::design {spec plan corners passives} {
         set pole [expr {$conductance / (2 * $blest::size::pi * $node_cap_f)}]
         check_pole $corner $pole $bandwidth $ratio
 
-        set charge [corner_charge $plan $corner $vdd $vri [dict get $plan steer.p w]]
+        set charge [switch_charge [switch_terms $plan $corner $vdd $vri] [width $plan steer.n] [width $plan steer.p]]
         set lsb [expr {1e-6 / $gmf}]
-        set step_lsb [expr {$charge / $hold / $lsb}]
+        set step_lsb [expr {-[dict get $charge net] / $hold / $lsb}]
 
         check_follower $corner $quiescent $peak
 
@@ -367,16 +367,153 @@ proc blest::size::design {spec plan corners passives} {
             tail $tail gain_tail $gain_tail stage2 [dict get $amplifier stage2] quiescent $quiescent unit $unit]]
 }
 
-proc blest::size::corner_charge {plan corner vdd vri p_width} {
-    set n_on [value $plan steer.n $corner cgg_w 0.05 $vri [expr {$vdd - $vri}]]
-    set n_off [value $plan steer.n $corner cgg_w 0.05 $vri 0]
-    set n_overdrive [expr {$vdd - $vri - [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]}]
+# Cc for the hold loop and units for the track loop depend on each other.
+proc blest::size::loops {spec plan corners windows predicted passives amplifier fewest} {
+    set units $fewest
+    for {set round 0} {$round < 6} {incr round} {
+        set plan [compensation $spec $plan $corners $windows $predicted $passives $amplifier $units]
+        set next [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
+        if {$next == $units} {
+            break
+        }
+        set units $next
+    }
+    return [dict create plan $plan units $units]
+}
+
+# Gate capacitance on and drain overlap capacitance, per um, and overdrive of both halves at one
+# corner, with the integrator input at the virtual ground.
+proc blest::size::switch_terms {plan corner vdd vri} {
     set p_vsb [expr {$vdd - $vri}]
-    set p_on [value $plan steer.p $corner cgg_w 0.05 $p_vsb $vri]
-    set p_off [value $plan steer.p $corner cgg_w 0.05 $p_vsb 0]
-    set p_overdrive [expr {$vri - [value $plan steer.p $corner vth 0.05 $p_vsb $vri]}]
-    return [switch_charge [width $plan steer.n] $n_on $n_off $n_overdrive \
-        $p_width $p_on $p_off $p_overdrive $vdd]
+    return [dict create vdd $vdd \
+        n_on [value $plan steer.n $corner cgg_w 0.05 $vri [expr {$vdd - $vri}]] \
+        n_overlap [value $plan steer.n $corner cov_w 0.05 $vri 0] \
+        n_overdrive [expr {$vdd - $vri - [value $plan steer.n $corner vth 0.05 $vri [expr {$vdd - $vri}]]}] \
+        p_on [value $plan steer.p $corner cgg_w 0.05 $p_vsb $vri] \
+        p_overlap [value $plan steer.p $corner cov_w 0.05 $p_vsb 0] \
+        p_overdrive [expr {$vri - [value $plan steer.p $corner vth 0.05 $p_vsb $vri]}]]
+}
+
+# Drawable widths up to the widest: fingers of 1 to 5 um on a 0.25 um step,
+# each width with its fewest fingers.
+proc blest::size::switch_widths {widest} {
+    variable finger_um
+    set widths [dict create]
+    for {set fingers 1} {$fingers * 1.0 <= $widest} {incr fingers} {
+        for {set quarter 4} {$quarter <= 4 * $finger_um} {incr quarter} {
+            set width [expr {$fingers * $quarter / 4.0}]
+            if {$width <= $widest && ![dict exists $widths $width]} {
+                dict set widths $width [list [expr {$quarter / 4.0}] $fingers]
+            }
+        }
+    }
+    return [lsort -real -stride 2 -index 0 $widths]
+}
+
+proc blest::size::set_width {plan role width fingers} {
+    dict set plan $role w [lindex $fingers 0]
+    dict set plan $role nf [lindex $fingers 1]
+    return $plan
+}
+
+# Steering switch: for every nfet up to the kit's width, the pfet with the
+# smallest worst-corner charge whose conductance keeps the switch pole above
+# the bound at every corner.  Returns {nfet pfet worst} per nfet, narrowest
+# first; equal charge keeps the narrower pfet.
+proc blest::size::switch_candidates {spec plan corners windows} {
+    variable pi
+    variable node_cap_f
+    set needed [expr {2 * $pi * $node_cap_f * [dict get $spec switch_pole_ratio] \
+        * [dict get $spec design_bandwidth_mhz] * 1e6}]
+    set widths [switch_widths [dict get $spec switch_width_um]]
+
+    # per-um terms; conductance per um of each half from a 1 um device
+    set terms [dict create]
+    dict for {corner fields} $corners {
+        set vdd [dict get $fields vdd]
+        set vri [dict get $windows $corner vri]
+        dict set terms $corner [switch_terms $plan $corner $vdd $vri]
+        set unit [dict replace $plan steer.n [dict replace [dict get $plan steer.n] w 1.0 nf 1] \
+            steer.p [dict replace [dict get $plan steer.p] w 0.0 nf 1]]
+        set n_siemens [switch_conductance $unit $corner $vdd $vri]
+        set unit [dict replace $plan steer.n [dict replace [dict get $plan steer.n] w 0.0 nf 1] \
+            steer.p [dict replace [dict get $plan steer.p] w 1.0 nf 1]]
+        dict set terms $corner siemens [list $n_siemens [switch_conductance $unit $corner $vdd $vri]]
+    }
+
+    set candidates {}
+    dict for {n_width n_fingers} $widths {
+        if {$n_width > [width $plan steer.n] + 1e-9} {
+            break
+        }
+        set best {}
+        dict for {p_width p_fingers} $widths {
+            set worst 0.0
+            set short 0
+            dict for {corner corner_terms} $terms {
+                lassign [dict get $corner_terms siemens] n_siemens p_siemens
+                if {$n_siemens * $n_width + $p_siemens * $p_width < $needed} {
+                    set short 1
+                    break
+                }
+                set charge [dict get [switch_charge $corner_terms $n_width $p_width] net]
+                set worst [expr {max($worst, abs($charge))}]
+            }
+            if {!$short && ($best eq "" || $worst < [lindex $best 2] - 1e-21)} {
+                set best [list [list $n_width {*}$n_fingers] [list $p_width {*}$p_fingers] $worst]
+            }
+        }
+        if {$best ne ""} {
+            lappend candidates $best
+        }
+    }
+    if {$candidates eq ""} {
+        blest::fail [format "no steering switch up to %g um a half keeps its pole over %g x %g MHz" \
+            [dict get $spec switch_width_um] [dict get $spec switch_pole_ratio] [dict get $spec design_bandwidth_mhz]]
+    }
+    return $candidates
+}
+
+# A candidate's widths in the plan, each as finger width and count.
+proc blest::size::use_switch {plan candidate} {
+    lassign $candidate n p
+    foreach role {steer.n steer.p} entry [list $n $p] {
+        lassign $entry total finger fingers
+        dict set plan $role w $finger
+        dict set plan $role nf $fingers
+    }
+    return $plan
+}
+
+# The narrower the switch, the less charge, but its resistance ahead of the
+# integrator input costs track-loop phase.  Of the nfets at least as wide as
+# the narrowest that keeps the track margin with units hold units, the one
+# with the least charge wins.  The margin falls as the nfet narrows, so a
+# bisection finds that narrowest nfet.
+proc blest::size::narrowest_switch {spec plan corners windows predicted passives amplifier units candidates} {
+    set limit [dict get $spec phase_margin_deg]
+    set low 0
+    set high [expr {[llength $candidates] - 1}]
+    if {[misses_margin $spec [use_switch $plan [lindex $candidates $high]] $corners $windows $predicted \
+            $passives $amplifier $units track $limit]} {
+        return [lindex $candidates $high]
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[misses_margin $spec [use_switch $plan [lindex $candidates $middle]] $corners $windows $predicted \
+                $passives $amplifier $units track $limit]} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    set best [lindex $candidates $low]
+    foreach candidate [lrange $candidates $low end] {
+        if {[lindex $candidate 2] < [lindex $best 2] - 1e-21} {
+            set best $candidate
+        }
+    }
+    return $best
 }
 
 # RECORD AND REPORT
@@ -460,17 +597,28 @@ proc blest::size::report {kit sizing} {
             [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$equation / 1e6}] [expr {$schematic / 1e6}] [expr {$bandwidth / 1e6}] \
             [expr {($bandwidth / 110e6 - 1) * 100}] [expr {$supply * 1e3}]]
     }
-    lappend lines "" "Steering switch (nfet overdrive, pfet overdrive, pole, charge balance)"
-    lappend lines [format "%-10s %8s %8s %9s %9s %9s" corner n_ov_V p_ov_V pole_MHz charge_fC step_LSB]
+    lappend lines "" [format "Steering switch (nfet %g um, pfet %g um; overdrive of each half and pole)" \
+        [width [dict get $sizing plan] steer.n] [width [dict get $sizing plan] steer.p]]
+    lappend lines [format "%-10s %8s %8s %9s" corner n_ov_V p_ov_V pole_MHz]
     dict for {corner fields} $report {
         dict with fields {}
-        lappend lines [format "%-10s %8.3f %8.3f %9.0f %9.2f %9.2f" $corner $overdrive $p_overdrive \
-            [expr {$pole / 1e6}] [expr {$charge * 1e15}] $step_lsb]
+        lappend lines [format "%-10s %8.3f %8.3f %9.0f" $corner $overdrive $p_overdrive [expr {$pole / 1e6}]]
+    }
+    lappend lines "" "Switch charge on the integrator input as the channel goes to hold (fC; channel and overlap part"
+    lappend lines "of each half, net charge, and the predicted pedestal -Q/C, held minus tracked value)"
+    lappend lines [format "%-10s %8s %8s %8s %8s %8s %8s %8s" corner n_chan n_over p_chan p_over net_fC ped_mV ped_LSB]
+    dict for {corner fields} $report {
+        dict with fields {}
+        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8.2f %8.2f %8.3f %8.2f" $corner \
+            [expr {-[dict get $charge n_channel] * 1e15}] [expr {-[dict get $charge n_overlap] * 1e15}] \
+            [expr {[dict get $charge p_channel] * 1e15}] [expr {[dict get $charge p_overlap] * 1e15}] \
+            [expr {[dict get $charge net] * 1e15}] [expr {-[dict get $charge net] / $hold * 1e3}] $step_lsb]
     }
     return [join $lines \n]
 }
 
-proc blest::size::run {kit design} {
+# The sizing of one design from the tables, written nowhere.
+proc blest::size::sizing {kit design} {
     if {$design ne "th"} {
         blest::fail "unknown design $design (only th)"
     }
@@ -481,7 +629,12 @@ proc blest::size::run {kit design} {
     foreach corner [dict keys $corners] {
         dict set passives $corner [blest::table::passives $kit $corner]
     }
-    set sizing [design $spec [blest::kit::get th] $corners $passives]
+    return [design $spec [blest::kit::get th] $corners $passives]
+}
+
+proc blest::size::run {kit design} {
+    set sizing [sizing $kit $design]
+    set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set record [record $kit $spec [dict get $sizing plan]]
     set text [report $kit $sizing]
     set command "bin/blest size $kit $design"

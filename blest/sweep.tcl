@@ -202,7 +202,7 @@ proc blest::sweep::device_table {device corner run} {
             set index 0
             foreach length $lengths {
                 incr index
-                set curve [dict create gm_id {} id_w {} ft {} gds_id {} vth {} cgg_w {}]
+                set curve [dict create gm_id {} id_w {} ft {} gds_id {} vth {} cgg_w {} cov_w {}]
                 foreach probe $probes {
                     set column($probe) [dict get $columns [probe $model $index $probe]]
                 }
@@ -224,6 +224,7 @@ proc blest::sweep::device_table {device corner run} {
                     dict lappend curve gds_id [blest::table::number [expr {$gds / $id}]]
                     dict lappend curve vth [blest::table::number [expr {abs($vth)}]]
                     dict lappend curve cgg_w [blest::table::number [expr {$total / $width}]]
+                    dict lappend curve cov_w [blest::table::number [expr {$cgdo / $width}]]
                 }
                 dict set curves [list $length $vds $vsb] $curve
             }
@@ -239,7 +240,7 @@ proc blest::sweep::device_table {device corner run} {
         temp [dict get $fields temp] \
         vdd $vdd \
         width $width \
-        units {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um} \
+        units {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um} \
         lengths $lengths \
         vds [drain_grid $vdd] \
         vsb [bulk_grid] \

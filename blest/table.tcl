@@ -1,7 +1,7 @@
 namespace eval blest::table {
     variable build [file join $blest::root build]   ;# tables live in BUILD/KIT/tables
-    variable quantities {gm_id id_w ft gds_id vth cgg_w}
-    variable logarithmic {id_w ft cgg_w}            ;# interpolated on a log scale
+    variable quantities {gm_id id_w ft gds_id vth cgg_w cov_w}
+    variable logarithmic {id_w ft cgg_w cov_w}      ;# interpolated on a log scale
     variable cache [dict create]
 }
 
@@ -146,7 +146,7 @@ proc blest::table::grid_check {file key values} {
 # LOOK-UP
 # Units are those of the table's units key (1/V, A/um, Hz, F/um and V), with
 # magnitudes for PMOS.  Lengths must be swept ones, and vds, vsb and vgs are interpolated
-# linearly between grid points (id_w, ft and cgg_w on a log scale).
+# linearly between grid points (id_w, ft, cgg_w and cov_w on a log scale).
 
 proc blest::table::at {table quantity l vds vsb vgs} {
     set length [length_key $table $l]

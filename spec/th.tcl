@@ -12,6 +12,7 @@ set spec {
     saturation_margin_v 0.15
     switch_overdrive_v 0.25
     switch_pole_ratio 3
+    switch_width_um 40
     follower_peak_ua 256
     follower_quiescent_ua 280
     stage2_ua 40

@@ -20,8 +20,9 @@ proc near {value expected {tolerance 1e-6}} {
 # Gmf = 256 uA / (0.8 x 0.242 V) = 1.32231 mS
 # C = 1.26 mS / (2 pi 125 MHz) - 0.1 pF = 1.60428 pF - 0.1 pF = 1.50428 pF
 # Rs = 2 (1/1.32231 mS - 1/3.155 mS) = 2 (756.25 - 316.96) = 878.59 ohm
-# switch: nfet 10 um (0.5 x 1.5 fF/um x 0.3 V + 0.5 x 0.8 fF/um x 1.8 V) = 9.45 fC,
-#   pfet 4 um (0.5 x 1.2 fF/um x 0.1 V + 0.5 x 0.9 fF/um x 1.8 V) = 3.48 fC, net -5.97 fC
+# switch: nfet 10 um (0.5 x 1.5 fF/um x 0.3 V + 0.25 fF/um x 1.5 V) = 6.0 fC,
+#   pfet 4 um (0.5 x 1.2 fF/um x 0.1 V + 0.05 fF/um x 1.7 V) = 0.58 fC, net -5.42 fC;
+#   with the pfet 0.2 V short of turning on, 4 um x 0.05 fF/um x 1.8 V = 0.36 fC, net -5.64 fC
 
 test size-1.1 {Gmf from the window} -body {
     near [blest::size::transconductance 256e-6 0.8 0.242] 1.32231e-3 1e-5
@@ -36,13 +37,22 @@ test size-1.3 {degeneration resistor and back} -body {
     list [near $resistance 878.59 1e-4] [near [blest::size::degenerated 3.155e-3 $resistance] 1.32231e-3 1e-6]
 } -result {1 1}
 
-test size-1.4 {switch charge, nfet against pfet} -body {
-    near [blest::size::switch_charge 10 1.5e-15 0.8e-15 0.3 4 1.2e-15 0.9e-15 0.1 1.8] -5.97e-15 1e-6
-} -result 1
+proc terms {p_overdrive} {
+    return [dict create vdd 1.8 n_on 1.5e-15 n_overlap 0.25e-15 n_overdrive 0.3 \
+        p_on 1.2e-15 p_overlap 0.05e-15 p_overdrive $p_overdrive]
+}
+
+test size-1.4 {switch charge, nfet against pfet, with its parts} -body {
+    set charge [blest::size::switch_charge [terms 0.1] 10 4]
+    list [near [dict get $charge net] -5.42e-15] [near [dict get $charge n_channel] 2.25e-15] \
+        [near [dict get $charge n_overlap] 3.75e-15] [near [dict get $charge p_channel] 0.24e-15] \
+        [near [dict get $charge p_overlap] 0.34e-15]
+} -result {1 1 1 1 1}
 
 test size-1.5 {a pfet without overdrive adds only its overlap charge} -body {
-    near [blest::size::switch_charge 10 1.5e-15 0.8e-15 0.3 4 1.2e-15 0.9e-15 -0.2 1.8] -6.21e-15 1e-6
-} -result 1
+    set charge [blest::size::switch_charge [terms -0.2] 10 4]
+    list [near [dict get $charge net] -5.64e-15] [dict get $charge p_channel]
+} -result {1 0.0}
 
 test size-1.6 {the bandwidth falls when C doubles} -body {
     set single [blest::size::bandwidth 1.3e-3 1.5e-12]
@@ -155,24 +165,38 @@ test size-3.2 {hold units are the fewest from equation (3) upwards that keep the
     list $held [expr {$units >= $fewest}] $short
 } -result {1 1 1}
 
+# worst-corner charge of the sizing's switch with other widths
+proc worst_charge {sizing corners n_width p_width} {
+    set worst 0.0
+    dict for {corner fields} $corners {
+        set terms [blest::size::switch_terms [dict get $sizing plan] $corner [dict get $fields vdd] \
+            [dict get $sizing report $corner vri]]
+        set worst [expr {max($worst, abs([dict get [blest::size::switch_charge $terms $n_width $p_width] net]))}]
+    }
+    return $worst
+}
+
 test size-3.3 {the pfet width is a local minimum of the worst-corner charge} -body {
     set plan [dict get $sizing plan]
-    set chosen [dict get $plan steer.p w]
-    set worst {}
-    foreach width [list [expr {$chosen - 0.5}] $chosen] {
-        if {$width <= 0} {
-            lappend worst Inf
-            continue
-        }
-        set value 0.0
-        dict for {corner fields} $corners {
-            set vri [dict get $sizing report $corner vri]
-            set charge [blest::size::corner_charge $plan $corner [dict get $fields vdd] $vri $width]
-            set value [expr {max($value, abs($charge))}]
-        }
-        lappend worst $value
-    }
-    expr {[lindex $worst 1] <= [lindex $worst 0]}
+    set n [blest::size::width $plan steer.n]
+    set p [blest::size::width $plan steer.p]
+    set chosen [worst_charge $sizing $corners $n $p]
+    set narrower [worst_charge $sizing $corners $n [expr {$p - 0.25}]]
+    set wider [expr {$p + 0.25 > 40 ? Inf : [worst_charge $sizing $corners $n [expr {$p + 0.25}]]}]
+    list [expr {$chosen <= $narrower}] [expr {$chosen <= $wider}]
+} -result {1 1}
+
+test size-3.3a {a narrower nfet would cost the track margin with the sizing's hold units} -body {
+    set plan [dict get $sizing plan]
+    set n [blest::size::width $plan steer.n]
+    set candidates [blest::size::switch_candidates $spec $plan $corners [dict get $sizing report]]
+    set narrower [lsearch -inline -index {0 0} -real $candidates [expr {$n - 0.25}]]
+    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+    blest::size::misses_margin $spec [blest::size::use_switch $plan $narrower] $corners \
+        [dict get $sizing report] [dict get $sizing report] $passives $amplifier \
+        [dict get $plan integ.hold units] track 60
 } -result 1
 
 test size-3.4 {corners in the other order give the same sizing} -body {

@@ -37,7 +37,7 @@ set kit {
         integ.comp         {capacitor 1 w sized l sized units 1}
         integ.hold         {capacitor 1 w 10 l 10}
         steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}
-        steer.p            {device pfet_01v8_lvt w sized l 0.35 nf 1}
+        steer.p            {device pfet_01v8_lvt w sized l 0.35 nf sized}
         fbsel.n            {device nfet_01v8_lvt w 5   l 0.15 nf 4}
         fbsel.p            {device pfet_01v8_lvt w 5   l 0.35 nf 1}
         outsel.n           {device nfet_01v8_lvt w 5   l 0.15 nf 4}

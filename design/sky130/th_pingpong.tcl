@@ -28,8 +28,8 @@ set record {
         integ.boost        {model sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4}
         integ.comp         {model sky130_fd_pr__cap_mim_m3_1 w 10.5 l 10.5 units 1}
         integ.hold         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 11}
-        steer.n            {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 2}
-        steer.p            {model sky130_fd_pr__pfet_01v8_lvt w 10.0 l 0.35 nf 1}
+        steer.n            {model sky130_fd_pr__nfet_01v8_lvt w 1.75 l 0.15 nf 5}
+        steer.p            {model sky130_fd_pr__pfet_01v8_lvt w 5.0 l 0.35 nf 8}
         fbsel.n            {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 4}
         fbsel.p            {model sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 1}
         outsel.n           {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 4}

@@ -8,7 +8,7 @@ set table {
     temp           27
     vdd            1
     width          5
-    units          {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um}
+    units          {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um}
     lengths        {0.5 1}
     vds            {0.1 0.9}
     vsb            {0 0.6}
@@ -21,6 +21,7 @@ set table {
             gds_id            {0.5 0.2 0.1}
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {0.5 0.1 0.6} {
             gm_id             {26 16 6}
@@ -29,6 +30,7 @@ set table {
             gds_id            {0.5 0.2 0.1}
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {0.5 0.9 0} {
             gm_id             {27 17 7}
@@ -37,6 +39,7 @@ set table {
             gds_id            {0.05 0.02 0.01}
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {0.5 0.9 0.6} {
             gm_id             {28 18 8}
@@ -45,6 +48,7 @@ set table {
             gds_id            {0.05 0.02 0.01}
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {1 0.1 0} {
             gm_id             {35 25 15}
@@ -53,6 +57,7 @@ set table {
             gds_id            {0.5 0.2 0.1}
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {1 0.1 0.6} {
             gm_id             {36 26 16}
@@ -61,6 +66,7 @@ set table {
             gds_id            {0.5 0.2 0.1}
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {1 0.9 0} {
             gm_id             {37 27 17}
@@ -69,6 +75,7 @@ set table {
             gds_id            {0.05 0.02 0.01}
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
         {1 0.9 0.6} {
             gm_id             {38 28 18}
@@ -77,6 +84,7 @@ set table {
             gds_id            {0.05 0.02 0.01}
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
+            cov_w             {3e-16 3e-16 3e-16}
         }
     }
 }
