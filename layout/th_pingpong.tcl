@@ -15,6 +15,7 @@ namespace eval floor {
     variable ports {iin iref out clk vdd vss}
     variable probes {vh_a vh_b ga gb trk_a trk_b}
     variable wide {vdd vss}                         ;# double tracks and trunks
+    variable sensitive {iin ga gb vh_a vh_b}        ;# spines placed first
 }
 
 # PIECES
@@ -62,7 +63,7 @@ proc floor::capacitor {role nets} {
     if {![dict exists $built $cell]} {
         dict set built $cell [kit::mim_piece $cell [dict get $device w] [dict get $device l] $pitch]
     }
-    return [dict create abstract [dict get $built $cell] nets $nets \
+    return [dict create abstract [dict get $built $cell] nets $nets metal4 1 \
         stubs [dict create t [expr {-$pitch}] b $pitch]]
 }
 
@@ -364,7 +365,7 @@ proc floor::hold_array {} {
     lappend pins [list vss $route_level $x $exit_y]
 
     lassign [kit::cell_box] x1 y1 x2 y2
-    return [dict create type c placed [list [list th_hold_array 0 0]] width $x2 height $y2 \
+    return [dict create type c placed [list [list th_hold_array 0 0]] width $x2 height $y2 blocks {} \
         pins [lmap pin $pins {
             lassign $pin net layer x y
             dict create net $net layer $layer x $x y $y bar {}
@@ -377,21 +378,19 @@ proc floor::hold_array {} {
 
 proc floor::rows {} {
     variable record
-    set integrator_n [concat [integrator integ.follower] [integrator integ.drive] \
-        [integrator integ.mirror] [integrator integ.boost] [compensation]]
-    set integrator_p [concat [integrator integ.load] [integrator integ.pair] [integrator integ.tail] \
-        [integrator integ.sinkleg]]
 
-    # The two integrator rows meet at the well edge, which keeps the trunks
-    # of the high-impedance o1 and o2 nodes short.
+    # The hold array sits under the integrators.  The switches and sinks share
+    # rows with them, so that ga, gb, vh_a and vh_b stay in the lower four
+    # channels, and the Gmf rows follow with the summing node.  The two
+    # integrator rows meet at the well edge, which keeps o1 and o2 short.
     set rows [list \
-        [dict create type n pieces [concat [gmf_n] [integrator integ.sinkref] [integrator integ.sink]]] \
-        [dict create type n pieces [clock n]] \
-        [dict create type n pieces [concat [bias_n] [switches n] [gmf_resistor]]] \
-        [dict create type n pieces $integrator_n] \
-        [dict create type p pieces $integrator_p] \
-        [dict create type p pieces [gmf_p]] \
-        [dict create type p pieces [concat [bias_p] [switches p] [clock p]]]]
+        [dict create type n pieces [concat [integrator integ.sink] [integrator integ.sinkref] [switches n]]] \
+        [dict create type n pieces [concat [integrator integ.follower] [integrator integ.drive] \
+            [integrator integ.mirror] [integrator integ.boost] [compensation]]] \
+        [dict create type p pieces [concat [switches p] [integrator integ.load] [integrator integ.pair] \
+            [integrator integ.tail] [integrator integ.sinkleg]]] \
+        [dict create type p pieces [concat [gmf_p] [bias_p] [clock p]]] \
+        [dict create type n pieces [concat [gmf_n] [gmf_resistor] [bias_n] [clock n]]]]
 
     # every integrator role that the netlist gives dummies must have a row here
     set drawn {integ.tail integ.pair integ.mirror integ.drive integ.load integ.follower
@@ -412,6 +411,7 @@ proc floor::lay_row {row} {
     set height 0
     set placed {}
     set pins {}
+    set blocks {}
     foreach piece [dict get $row pieces] {
         set abstract [dict get $piece abstract]
         lassign [dict get $abstract bbox] x1 y1 x2 y2
@@ -427,53 +427,155 @@ proc floor::lay_row {row} {
                 bar [list [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}] \
                           [expr {$origin_x + $bx2}] [expr {$origin_y + $by2}]]]
         }
+        if {[dict exists $piece metal4]} {
+            lappend blocks [list $x [expr {$x + $width}]]
+        }
         set height [expr {max($height, $base + $y2 - $y1)}]
         set x [expr {$x + $width + $gap}]
     }
-    return [dict create type [dict get $row type] placed $placed pins $pins width $x height $height]
+    return [dict create type [dict get $row type] placed $placed pins $pins width $x height $height \
+        blocks $blocks]
 }
 
-# CHANNELS AND TRUNKS
-# Horizontal tracks run in the channel above each row.  A net found in more
-# than one channel also gets a vertical trunk left of the rows, and its
-# tracks reach out to it.
+# CHANNELS, RAILS AND SPINES
+# Horizontal tracks run in the channel above each row.  vdd and vss also run
+# on double trunks left of the rows, where the row taps meet them.  Every
+# other net found in more than one channel rises on a metal4 spine near its
+# own pins, over the rows, to its track in each of those channels.
 
 proc floor::slots {net} {
     variable wide
     return [expr {$net in $wide ? 2 : 1}]
 }
 
-# Trunks run in name order, except that the inner nets of the two integrators
-# sit on either side of vdd.  The double vdd trunk, and its double track in
-# every channel, then lies between the o1 and o2 nodes of one integrator and
-# those of the other.  A's nets go in reverse, so that its d node meets vh_a.
-proc floor::trunk_order {nets} {
-    set shared [lsort [lsearch -all -inline -not -regexp $nets {^i[ab]\.}]]
-    set index [lsearch -exact $shared vdd]
-    return [concat [lrange $shared 0 [expr {$index - 1}]] \
-        [lsort [lsearch -all -inline -glob $nets ib.*]] vdd \
-        [lsort -decreasing [lsearch -all -inline -glob $nets ia.*]] \
-        [lrange $shared [expr {$index + 1}] end]]
-}
-
-proc floor::trunks {rows} {
-    set seen {}
-    foreach row $rows {
-        foreach net [lsort -unique [lmap pin [dict get $row pins] {dict get $pin net}]] {
-            dict lappend seen $net 1
-        }
-    }
+proc floor::trunks {} {
+    variable wide
     set pitch [kit::rule stub_pitch]
     set trunks {}
     set count 0
-    foreach net [trunk_order [dict keys $seen]] {
-        if {[llength [dict get $seen $net]] > 1 || $net in {vdd vss}} {
-            set slots [slots $net]
-            dict set trunks $net [expr {-1.5 - ($count + ($slots - 1) / 2.0) * $pitch}]
-            incr count $slots
-        }
+    foreach net $wide {
+        set slots [slots $net]
+        dict set trunks $net [expr {-1.5 - ($count + ($slots - 1) / 2.0) * $pitch}]
+        incr count $slots
     }
     return [dict create x $trunks left [expr {-1.5 - $count * $pitch}]]
+}
+
+proc floor::spine_level {} {
+    return [expr {[kit::rule vertical] + 1}]
+}
+
+# Free x for a metal4 spine from the channel over row low to the one over
+# row high.  Its vias must stay clear of the stubs from the rows named in
+# checked, unless they land on a stub of the same net, the rows it crosses must have no capacitor piece there
+# (their top plates rise on metal4), and every spine placed so far whose
+# channels overlap its own keeps the pitch.
+proc floor::spine_free {x net rows checked low high placed} {
+    set clear [expr {[kit::rule stub_width] / 2.0 + [kit::via_pad 3 [spine_level]] + 0.35}]
+    set pitch 0.9
+    foreach index $checked {
+        foreach pin [dict get [lindex $rows $index] pins] {
+            set distance [expr {abs([dict get $pin x] - $x)}]
+            if {$distance < $clear && ([dict get $pin net] ne $net || $distance > 0.01)} {
+                return 0
+            }
+        }
+    }
+    for {set index [expr {$low + 1}]} {$index <= $high} {incr index} {
+        foreach block [dict get [lindex $rows $index] blocks] {
+            lassign $block x1 x2
+            if {$x > $x1 - 0.6 && $x < $x2 + 0.6} {
+                return 0
+            }
+        }
+    }
+    foreach other $placed {
+        lassign $other other_net other_x other_low other_high
+        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A net in more than one channel joins each pair of neighbouring channels
+# with a spine.  The spine stands on one of the net's own stubs in one of
+# the two channels, nearest the middle of the net's pins there, so only its
+# other end needs a clear place; failing that, any x clear in both channels.
+# Returns {net x low high} per spine.
+proc floor::spines {rows trunks} {
+    variable sensitive
+    set right [expr {[tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]] - 0.5}]
+
+    set found {}
+    foreach row $rows index [lsearch -all $rows *] {
+        foreach pin [dict get $row pins] {
+            set net [dict get $pin net]
+            if {![dict exists $trunks $net]} {
+                dict lappend found $net [list $index [dict get $pin x]]
+            }
+        }
+    }
+    set order {}
+    foreach net [concat $sensitive [lsort [dict keys $found]]] {
+        if {[dict exists $found $net] && $net ni $order} {
+            lappend order $net
+        }
+    }
+
+    set placed {}
+    foreach net $order {
+        set places [dict get $found $net]
+        set indices [lsort -integer -unique [lmap place $places {lindex $place 0}]]
+        foreach low [lrange $indices 0 end-1] high [lrange $indices 1 end] {
+            set xs [lsort -real [lmap place $places {
+                if {[lindex $place 0] ni [list $low $high]} continue
+                lindex $place 1
+            }]]
+            set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+
+            # own stubs first, nearest the middle
+            set candidates {}
+            foreach place $places {
+                lassign $place index x
+                if {$index == $low} {
+                    lappend candidates [list $x $high [expr {abs($x - $middle)}]]
+                } elseif {$index == $high} {
+                    lappend candidates [list $x $low [expr {abs($x - $middle)}]]
+                }
+            }
+            set chosen {}
+            foreach candidate [lsort -real -index 2 $candidates] {
+                lassign $candidate x other
+                if {[spine_free $x $net $rows [list $other] $low $high $placed]} {
+                    set chosen $x
+                    break
+                }
+            }
+            for {set step 0} {$chosen eq "" && $step <= 2 * $right / 0.05} {incr step} {
+                set x [kit::snap [expr {$middle + ($step + 1) / 2 * 0.05 * ($step % 2 ? 1 : -1)}]]
+                if {$x >= 0.5 && $x <= $right && [spine_free $x $net $rows [list $low $high] $low $high $placed]} {
+                    set chosen $x
+                }
+            }
+            if {$chosen eq ""} {
+                error "no room for a spine of $net from row $low to row $high"
+            }
+            lappend placed [list $net $chosen $low $high]
+        }
+    }
+    return $placed
+}
+
+# Extra x per row index and net: where spines meet the tracks.
+proc floor::spine_ends {spines} {
+    set ends {}
+    foreach spine $spines {
+        lassign $spine net x low high
+        dict lappend ends $low $net $x
+        dict lappend ends $high $net $x
+    }
+    return $ends
 }
 
 # Integrator that a net belongs to, or "" for a shared net.
@@ -491,11 +593,9 @@ proc floor::side {net} {
 # wide net) whose last span ends short of its own.  A net of one integrator
 # never takes over a track from the other's, so that it does not end up
 # beside the other's nets further along the channel.
-proc floor::tracks {pins trunks} {
+proc floor::tracks {pins trunks {extra {}}} {
     set spans {}
-    foreach pin $pins {
-        set net [dict get $pin net]
-        set x [dict get $pin x]
+    foreach {net x} [concat [concat {*}[lmap pin $pins {list [dict get $pin net] [dict get $pin x]}]] $extra] {
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -582,13 +682,20 @@ proc floor::slide {row trunks left} {
 }
 
 # Row origins and channels from the bottom up.
-proc floor::stack {rows trunks} {
+proc floor::stack {rows trunks spines} {
+    set ends [spine_ends $spines]
     set pitch [kit::rule track_pitch]
     set gap [kit::rule row_gap]
     set y 0
     set stacked {}
-    foreach row $rows {
-        set channel [tracks [dict get $row pins] $trunks]
+    set previous ""
+    foreach row $rows index [lsearch -all $rows *] {
+        if {$previous eq "p" && [dict get $row type] ne "p"} {
+            set y [expr {$y + [kit::rule well_margin] + 1.5}]
+        }
+        set previous [dict get $row type]
+        set extra [expr {[dict exists $ends $index] ? [dict get $ends $index] : {}}]
+        set channel [tracks [dict get $row pins] $trunks $extra]
         set channel_y [expr {$y + [dict get $row height] + $gap + 0.4}]
         set top [expr {$channel_y + [dict get $channel count] * $pitch}]
         lappend stacked [dict merge $row [dict create y $y channel_y $channel_y top $top \
@@ -666,10 +773,11 @@ proc floor::build {} {
     foreach row [rows] {
         lappend rows [lay_row $row]
     }
-    set trunk [trunks $rows]
+    set trunk [trunks]
     set trunks [dict get $trunk x]
     lset rows 0 [slide [lindex $rows 0] $trunks [expr {[dict get $trunk left] - 1.0}]]
-    set rows [stack $rows $trunks]
+    set spines [spines $rows $trunks]
+    set rows [stack $rows $trunks $spines]
     set right [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
 
     kit::open_cell $top
@@ -697,7 +805,7 @@ proc floor::build {} {
     set guard_x1 [expr {$well_x1 - 1.5 - $ring}]
     set guard_x2 [expr {$well_x2 + 1.5 + $ring}]
     set guard_y1 [expr {-1.5 - $ring}]
-    set guard_y2 [expr {$well_y2 + 1.5 + $ring}]
+    set guard_y2 [expr {max($well_y2, [dict get [lindex $rows end] top]) + 1.5 + $ring}]
     kit::guard_ring $guard_x1 $guard_y1 $guard_x2 $guard_y2
 
     # row taps, tied to the rails where they cross the trunks
@@ -722,6 +830,22 @@ proc floor::build {} {
         set y [expr {($y1 + $y2) / 2.0}]
         kit::via_stack [dict get $trunks $rail] $y 1 [kit::rule vertical]
         dict lappend vias $rail $y
+    }
+
+    # spines
+    set half [expr {[kit::rule stub_width] / 2.0}]
+    set pitch [kit::rule track_pitch]
+    foreach spine $spines {
+        lassign $spine net x low high
+        set ys {}
+        foreach index [list $low $high] {
+            set row [lindex $rows $index]
+            set y [expr {[dict get $row channel_y] + [lindex [dict get $row tracks $net] 0] * $pitch}]
+            kit::via_stack $x $y [kit::rule horizontal] [spine_level]
+            lappend ys $y
+        }
+        kit::rect [spine_level] [expr {$x - $half}] [expr {[lindex $ys 0] - 0.25}] \
+            [expr {$x + $half}] [expr {[lindex $ys 1] + 0.25}]
     }
 
     # trunks
