@@ -11,7 +11,7 @@ proc blest::floorplan::is_mos {device} {
     return [dict exists $device nf]
 }
 
-# Hold capacitor array: inner columns are all A or all B, in ABBA order, and a
+# Hold capacitor array: inner columns are all A or all B, in BAAB order, and a
 # ring of dummy units surrounds them.  When a channel's units do not fill its
 # columns, the spare places at the column tops hold dummies too.
 proc blest::floorplan::hold_array {record} {
@@ -32,7 +32,7 @@ proc blest::floorplan::hold_array {record} {
 
     set pattern {}
     for {set col 0} {$col < $cols} {incr col} {
-        lappend pattern [lindex {A B B A} [expr {$col % 4}]]
+        lappend pattern [lindex {B A A B} [expr {$col % 4}]]
     }
 
     # spare places, taken from the top of each channel's columns in turn

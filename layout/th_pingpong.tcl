@@ -16,6 +16,7 @@ namespace eval floor {
     variable probes {vh_a vh_b ga gb trk_a trk_b}
     variable wide {vdd vss}                         ;# double tracks and trunks
     variable sensitive {iin ga gb vh_a vh_b}        ;# spines placed first
+    variable b_outer {integ.pair}                   ;# ABBA rows drawn BAAB, to even out ga and gb
 }
 
 # PIECES
@@ -98,21 +99,24 @@ proc floor::halves {role} {
     return [list $first [expr {$nf - $first}]]
 }
 
-# ABBA group: first halves of A then B, second halves mirrored.  devices maps
+# ABBA group: first halves of A then B, second halves mirrored (BAAB when B
+# is outer).  Channel A sits outside in most rows and B in the hold array and
+# the integrator pair, which evens out the wire on ga, gb, vh_a and vh_b.  devices maps
 # each channel to its list of pin dictionaries, one per device.
-proc floor::interleave {role devices {dummies 0}} {
+proc floor::interleave {role devices {dummies 0} {outer A}} {
     set halves [halves $role]
+    set order [expr {$outer eq "A" ? {A B} : {B A}}]
     set pieces {}
     if {$dummies} {
         lappend pieces [dummy $role]
     }
-    foreach channel {A B} {
+    foreach channel $order {
         foreach nets [dict get $devices $channel] {
             lappend pieces [mos $role [lindex $halves 0] $nets]
         }
     }
     if {[llength $halves] > 1} {
-        foreach channel {B A} {
+        foreach channel [lreverse $order] {
             foreach nets [lreverse [dict get $devices $channel]] {
                 lappend pieces [mos $role [lindex $halves 1] $nets]
             }
@@ -192,7 +196,8 @@ proc floor::integrator_nets {role} {
 }
 
 proc floor::integrator {role} {
-    return [interleave $role [integrator_nets $role] 1]
+    variable b_outer
+    return [interleave $role [integrator_nets $role] 1 [expr {$role in $b_outer ? "B" : "A"}]]
 }
 
 # Miller capacitors, top plate on o1 and bottom plate on the follower output.
