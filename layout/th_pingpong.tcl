@@ -100,9 +100,9 @@ proc floor::halves {role} {
 }
 
 # ABBA group: first halves of A then B, second halves mirrored (BAAB when B
-# is outer).  Channel A sits outside in most rows and B in the hold array and
-# the integrator pair, which evens out the wire on ga, gb, vh_a and vh_b.  devices maps
-# each channel to its list of pin dictionaries, one per device.
+# is outer).  devices maps each channel to its list of pin dictionaries, one
+# per device.  Channel A sits outside in most rows and B in the hold array
+# and the integrator pair, which evens out the wire on ga, gb, vh_a and vh_b.
 proc floor::interleave {role devices {dummies 0} {outer A}} {
     set halves [halves $role]
     set order [expr {$outer eq "A" ? {A B} : {B A}}]
