@@ -8,6 +8,6 @@ namespace eval blest {
     variable root [file dirname $home]
 }
 
-foreach part {util kit record spice table sweep size integrator floorplan netlist decks loop} {
+foreach part {util kit record spice table sweep size integrator floorplan netlist decks loop pedestal} {
     source [file join $blest::home $part.tcl]
 }

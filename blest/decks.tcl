@@ -190,11 +190,51 @@ wrdata loop.dat v(xdut.ga) v(xdut.vh_a) v(xdut.gb) v(xdut.vh_b) $breaks
 }]
 }
 
+# Template for bin/blest pedestal, which sets the input level of each run.
+# Both reads of a channel fall in the second clock period, after start-up.
+proc blest::decks::pedestal {spec} {
+    set values [values $spec]
+    dict with values {}
+    set width [expr {$half - 0.1}]
+    set settle 20.0
+    set edge_a [expr {$period + $half}]
+    set edge_b [expr {2 * $period}]
+    set held_a [expr {$edge_a + $settle}]
+    set held_b [expr {$edge_b + $settle}]
+    set stop [expr {$held_b + 1}]
+    return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong pedestal of each channel at its track-to-hold edge, clock running
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc {input_current}
+vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n ${width}n ${period}n)
+* bin/blest pedestal sets input_current
+* Channel A goes to hold on the falling clock edge at ${edge_a} ns and channel B on the
+* rising edge at ${edge_b} ns.  The tracked value is read where the edge starts, before the
+* clock generator turns the steering switch off.  The held value is read ${settle} ns after
+* the edge because the held integrator takes up the switch charge in its own loop.  On the
+* schematic that loop settles to 1 uV within 8 ns, but after extraction it still rings by
+* about 1 mV at 10 ns and by about 0.1 mV at 20 ns.
+* With the default reltol the 100 ps step moves the schematic's pedestal by up to 0.2 LSB
+* against a 5 ps step.  With 1e-4 it moves it by under 0.02 LSB, for about 20 % more run
+* time after extraction.
+.option reltol=1e-4
+
+.control
+tran 100p ${stop}n
+meas tran before_a find v(xdut.vh_a) at=${edge_a}n
+meas tran after_a find v(xdut.vh_a) at=${held_a}n
+meas tran before_b find v(xdut.vh_b) at=${edge_b}n
+meas tran after_b find v(xdut.vh_b) at=${held_b}n
+.endc
+.end
+}]]
+}
+
 proc blest::decks::write {kit} {
     blest::kit::load $kit
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set written {}
-    foreach bench {ac step supply loop} {
+    foreach bench {ac step supply loop pedestal} {
         set text "[$bench $spec]"
         set path [file join $blest::root benches $kit $bench.sp]
         set lines [split $text \n]

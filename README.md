@@ -41,13 +41,21 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
       -> bin/blest sweep sky130        device tables in build/sky130/tables
       -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
       -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
-      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop}.sp
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal}.sp
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
 
 The sizing record, the netlist, the report and the benches are generated and committed. The sizing report gives, per corner, the headroom stack, the integrator's gain and own poles, both loops' crossover and margin, the predicted Gmf and track bandwidth (with and without the wiring of the last extraction), the supply current and the switch charge. Each names the command that wrote it in its first line.
 
 The loop bench is a command bench: signoff runs `bin/blest loop sky130` at every corner, which cuts the extracted (or schematic) netlist at the Gmf gate, inserts a series AC source there, and prints the integrator gain (`gain_db`) and the track-loop phase margin (`phase_margin_deg`). The sign-off configuration extracts the block with wire resistance (`parasitics = "rc"`).
+
+The pedestal bench, `bin/blest pedestal sky130`, is a command bench too. It runs one transient with the clock running at each input level (0, 128 and 256 uA) and reads each channel's follower output where its track-to-hold edge of the second clock period starts and again 20 ns later. The held minus the tracked value, in the channel's own LSB (its tracked range from 0 to 256 uA over 256), is the pedestal.
+
+| figure | meaning |
+|---|---|
+| pedestal_lsb | largest pedestal magnitude over both channels and the three levels |
+| pedestal_spread_lsb | largest change of one channel's pedestal over the three levels |
+| pedestal_mismatch_lsb | channel A minus channel B at 128 uA, signed |
 
 | folder | contents |
 |---|---|
