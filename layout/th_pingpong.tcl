@@ -594,6 +594,14 @@ proc floor::side {net} {
     return ""
 }
 
+# A clock phase and a sensitive net never run side by side.
+proc floor::apart {first second} {
+    variable sensitive
+    set clock {^(clk|trk_[ab](_n)?|ck\..*)$}
+    return [expr {([regexp $clock $first] && $second in $sensitive)
+        || ([regexp $clock $second] && $first in $sensitive)}]
+}
+
 # Left-edge track assignment: a net takes the lowest free track (two for a
 # wide net) whose last span ends short of its own.  A net of one integrator
 # never takes over a track from the other's, so that it does not end up
@@ -633,18 +641,23 @@ proc floor::tracks {pins trunks {extra {}}} {
                     set free 0
                 }
             }
+            foreach index [list [expr {$track - 1}] [expr {$last + 1}]] {
+                if {$index >= 0 && $index < [llength $ends] && [lindex $ends $index] + $margin >= $low
+                        && [apart [lindex $owners $index] $net]} {
+                    set free 0
+                }
+            }
             if {$free} {
                 break
             }
         }
+        while {[llength $ends] < $track + $slots} {
+            lappend ends -Inf
+            lappend owners ""
+        }
         for {set index $track} {$index < $track + $slots} {incr index} {
-            if {$index < [llength $ends]} {
-                lset ends $index $high
-                lset owners $index $net
-            } else {
-                lappend ends $high
-                lappend owners $net
-            }
+            lset ends $index $high
+            lset owners $index $net
         }
         dict set result $net [list $track $low $high]
     }
