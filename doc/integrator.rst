@@ -423,6 +423,85 @@ capacitance on ``vh`` (the sink is 28 fingers at L = 1 um, and the two channels'
 wires run side by side); an output stage that can sink without turning the follower
 off.
 
+With the compact floorplan
+--------------------------
+
+The floorplan of The floorplan (commit 880cc98) takes 56 fF off each ``vh``, 24 to 32 fF
+off each ``g`` and most of the coupling between the channels. The steering switch of
+The hold switch changed at the same time. ``signoff run signoff/th-sky130.toml`` at
+880cc98 on 2 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth
+     - settling
+     - supply current
+     - integrator gain
+     - phase margin
+   * - tt
+     - 156.0 MHz
+     - 50.8 LSB
+     - 1.793 mA
+     - 55.8 dB
+     - 67.2 deg
+   * - slow_cold
+     - 127.0 MHz
+     - 1.75 LSB
+     - 1.634 mA
+     - 42.5 dB
+     - 65.4 deg
+   * - fast_hot
+     - 186.2 MHz
+     - 4.63 LSB
+     - 1.934 mA
+     - 53.9 dB
+     - 64.3 deg
+
+The extracted bandwidth is now close to the schematic's, because the slow fall of the
+old response is gone. Settling is 30 to 90 times better at tt and slow_cold but still
+misses. An earlier run of the same floorplan before the last two routing changes
+(commit dda816d) gave 16.7, 1.54 and 4.93 LSB, so the figure at tt moves with small
+routing changes. The worst case is again the 0 to 256 uA step, where ``vh`` keeps
+swinging by about 0.13 V with a period near 3 ns through the whole track phase.
+
+That period is the integrator's own loop. We broke the hold loop of channel A at the
+pair gate (``blest::loop::cut`` on ``ga``, clock low, 128 uA, 1 Gohm across each hold
+capacitor) and read its margin at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - crossover
+     - margin
+   * - schematic (gate of the pair moved behind a series source)
+     - 363 MHz
+     - 67.1 deg
+   * - sizer's model with the wiring allowances
+     - 347 MHz
+     - 51.9 deg
+   * - RC extraction of 880cc98's layout
+     - 314 MHz
+     - 35.6 deg
+   * - the same with the wire resistance of ``vh_a`` shorted
+     - 313 MHz
+     - 39.7 deg
+
+The node totals of the extraction are close to the allowances (``o1`` 72 fF, ``o2`` 42
+fF, ``vh`` 321 fF), so the model loses the margin elsewhere, in how that capacitance is
+spread and coupled and in the ``vh`` wire resistance (4 deg). With 36 deg the loop rings
+at 314 MHz, and the full-scale step, which drives the follower and the Gmf pair out of
+their linear range, keeps it going.
+
+One more attempt was signed off: the sizing spec's hold margin raised from 45 to 60 deg
+(Cc 12 um, 13 hold units, commit 880cc98 with that one change, in a scratch copy).
+Settling fell to 0.64, 1.15 and 2.03 LSB, but the bandwidth row broke (114.7, 97.4 and
+120.5 MHz) and the area grew to 30291 um2, so it was not kept. A larger Cc with the
+same hold units needs more track-loop margin from elsewhere, which is the next thing
+to look at.
+
 Runs
 ----
 
@@ -437,5 +516,8 @@ badf8b1 adds the ``sch_MHz`` column to the sizing report.
   Recorded run), and the ngspice probes of Settling after extraction on copies
   of that run's step and ac decks and cells; the C-only netlist came from ``signoff sim
   signoff/th-sky130.toml step --corner tt`` with ``parasitics = "c"`` in a scratch copy.
+- With the compact floorplan: ``signoff run signoff/th-sky130.toml`` at 880cc98 and, for the
+  hold-margin attempt, in a scratch copy with ``hold_margin_deg 60``; the hold-loop probes ran
+  with ngspice on copies of the schematic netlist and of the run's extracted netlist.
 - The probes are not in CI. The two earlier sizings of the attempts table were
   signed off on commits before 477927a and are not repeated here.

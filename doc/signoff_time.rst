@@ -112,3 +112,13 @@ The two extractions of the same layout split the RC network of some nets differe
 (the terminal numbering of ``vh_a`` differs between the two netlists), which moves the
 small-signal figures by under 0.5 % and the settling figures, which come from a
 large-signal oscillation, by 1 to 5 %.
+
+With the compact floorplan
+--------------------------
+
+``signoff run signoff/th-sky130.toml`` at commit 880cc98, on 2 cores (``taskset -c 2,3``),
+after ``make all`` in a clean clone, took 997 s. A second sign-off ran on two other cores
+at the same time. The pedestal bench (three transients of 121 ns per corner) is part of
+that run. The extracted netlist is smaller than before (the floorplan has no trunk
+bundle), and the step bench no longer spends its time in a large oscillation, so the
+whole run is shorter than the recorded one above even with the new bench.

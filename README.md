@@ -24,7 +24,9 @@ Blocks of the SKY130 cell:
 - Gmf: pfet_01v8_lvt pair with split tails and a res_high_po_1p41 degeneration resistor, nfet_01v8_lvt mirror load.
 - Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink. Each integrator biases its own sink from a 10 uA leg into a low-density nfet_01v8 diode, so the sink saturates near 0.1 V. A MIM Miller capacitor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
 - Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents.
-- Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator.
+- Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator. The steering switch's nfet and pfet widths are the sizer's, for the smallest worst-corner charge on the integrator input (see The hold switch in doc/).
+
+The layout puts the hold capacitor array under five device rows that fill its width. Apart from the supply trunks at the left edge, a net that spans rows rises on metal4 spines between neighbouring channels, so `iin`, `ga`, `gb`, `vh_a` and `vh_b` stay near the array and the switches (see The floorplan in doc/).
 
 ## Set-up
 
@@ -56,6 +58,8 @@ The pedestal bench, `bin/blest pedestal sky130`, is a command bench too. It runs
 | pedestal_lsb | largest pedestal magnitude over both channels and the three levels |
 | pedestal_spread_lsb | largest change of one channel's pedestal over the three levels |
 | pedestal_mismatch_lsb | channel A minus channel B at 128 uA, signed |
+
+Two more commands check the sizer and the layout outside sign-off. `bin/blest charge sky130` simulates the sized steering switch alone at every corner and compares the charge it leaves on a capacitor of the hold value with the sizer's model (`tests/charge.test` runs it). `bin/blest caps NETLIST` sums the extracted capacitance on `iin`, `ga`, `gb`, `vh_a` and `vh_b` and the couplings between the two channels.
 
 | folder | contents |
 |---|---|
