@@ -9,14 +9,7 @@ namespace eval blest::loop {
 # so the bias point is unchanged and T = -v(PIECE) / v(loop_PIECE).
 
 proc blest::loop::environment {} {
-    set values [dict create]
-    foreach {key name} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER folder SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            blest::fail "$name is not set; bin/blest loop runs as a signoff command bench"
-        }
-        dict set values $key $::env($name)
-    }
-    return $values
+    return [blest::bench_environment loop]
 }
 
 proc blest::loop::run {kit netlist header folder} {

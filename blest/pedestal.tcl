@@ -8,14 +8,7 @@ namespace eval blest::pedestal {
 # held value has settled.
 
 proc blest::pedestal::environment {} {
-    set values [dict create]
-    foreach {key name} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER folder SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            blest::fail "$name is not set; bin/blest pedestal runs as a signoff command bench"
-        }
-        dict set values $key $::env($name)
-    }
-    return $values
+    return [blest::bench_environment pedestal]
 }
 
 proc blest::pedestal::run {kit netlist header folder} {

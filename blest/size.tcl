@@ -381,8 +381,9 @@ proc blest::size::loops {spec plan corners windows predicted passives amplifier 
     return [dict create plan $plan units $units]
 }
 
-# Gate capacitance on and drain overlap capacitance, per um, and overdrive of both halves at one
-# corner, with the integrator input at the virtual ground.
+# Gate capacitance in conduction, drain overlap capacitance (both per um) and
+# overdrive of both halves at one corner, the integrator input at the virtual
+# ground.
 proc blest::size::switch_terms {plan corner vdd vri} {
     set p_vsb [expr {$vdd - $vri}]
     return [dict create vdd $vdd \
@@ -408,12 +409,6 @@ proc blest::size::switch_widths {widest} {
         }
     }
     return [lsort -real -stride 2 -index 0 $widths]
-}
-
-proc blest::size::set_width {plan role width fingers} {
-    dict set plan $role w [lindex $fingers 0]
-    dict set plan $role nf [lindex $fingers 1]
-    return $plan
 }
 
 # Steering switch: for every nfet up to the kit's width, the pfet with the

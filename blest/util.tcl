@@ -7,6 +7,20 @@ proc blest::fail {message} {
     return -code error -errorcode {BLEST} $message
 }
 
+# COMMAND BENCHES
+# signoff hands a command bench its netlist, model header and run folder in
+# the environment.
+proc blest::bench_environment {command} {
+    set values [dict create]
+    foreach {key name} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER folder SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set; bin/blest $command runs as a signoff command bench"
+        }
+        dict set values $key $::env($name)
+    }
+    return $values
+}
+
 # FILES
 # Written to a temporary name and renamed, so a failed run leaves nothing
 # half-written.
