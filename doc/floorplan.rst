@@ -108,8 +108,9 @@ and to other nets, but not the MIM devices.
      - 9.77 fF
      - 9.10 fF
 
-About 110 fF of each ``g`` total and of each ``vh`` total is the strap pair over the
-array's columns, which lies in parallel with the hold capacitor. The two channels now
+About 120 fF of each ``g`` total and of each ``vh`` total is the coupling between the two
+(``ga`` to ``vh_a`` 121.8 fF and ``gb`` to ``vh_b`` 124.1 fF in the CI run of 9000da2, the same
+layout), which lies in parallel with the hold capacitor. The two channels now
 differ by 0.4 fF on ``g`` and 0.7 fF on ``vh``. The largest couplings that are left on the
 integrator inputs are to the channel's own pfet gate line (``ga`` to ``trk_a_n`` 1.7 fF,
 ``gb`` to ``trk_b_n`` 2.4 fF, most of it inside the 40 um pfet), which the pedestal
