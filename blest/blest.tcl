@@ -8,6 +8,6 @@ namespace eval blest {
     variable root [file dirname $home]
 }
 
-foreach part {util kit record spice table sweep size integrator floorplan netlist decks loop pedestal charge parasitics} {
+foreach part {util kit record spice table sweep network size integrator model floorplan netlist decks loop hold pedestal charge parasitics wiring rewire} {
     source [file join $blest::home $part.tcl]
 }

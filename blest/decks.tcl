@@ -190,6 +190,69 @@ wrdata loop.dat v(xdut.ga) v(xdut.vh_a) v(xdut.gb) v(xdut.vh_b) $breaks
 }]
 }
 
+# Template for bin/blest hold, which completes it for each run.
+proc blest::decks::hold {spec} {
+    set values [values $spec]
+    return [string map [list @PORTS@ [ports $values ""]] {* th_pingpong hold loop gain, held integrator broken at its pair gate, switches static
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc {input_current}
+vclk clk 0 dc {clock_level}
+* bin/blest hold sets input_current, clock_level, held and tracking (channel a or b), and its
+* copy of the cell has the pair gates of each integrator moved to hold_ga and hold_gb.
+* Each break is vbreak from the gate side to g and ibreak into the gate side.  They carry no
+* signal until the control section turns on those of the held channel.
+vbreak_a xdut.hold_ga xdut.ga dc 0 ac 0
+ibreak_a 0 xdut.hold_ga dc 0 ac 0
+vbreak_b xdut.hold_gb xdut.gb dc 0 ac 0
+ibreak_b 0 xdut.hold_gb dc 0 ac 0
+* The held input has no DC path, so 1 Gohm across each hold capacitor sets its operating
+* point; its pole sits far below the sweep.  Alone it would hold vh at vri whatever the
+* input, so a source in series sets the held level.
+rheld_a xdut.vh_a held_a 1e9
+vheld_a held_a xdut.ga dc 0
+rheld_b xdut.vh_b held_b 1e9
+vheld_b held_b xdut.gb dc 0
+
+.control
+* held level from the tracking channel at this input
+op
+let tracked_vh = v(xdut.vh_$tracking)
+let vri = v(xdut.vri)
+print tracked_vh vri
+let source = tracked_vh - vri
+set target = "$&tracked_vh"
+set source = "$&source"
+alter vheld_$held dc = $source
+* The off steering switch leaks into g and out through the 1 Gohm, tens of mV at fast_hot,
+* and g sits off vri by the amplifier's offset, so the level is corrected twice.
+repeat 2
+  op
+  let source = $source + $target - v(xdut.vh_$held)
+  set source = "$&source"
+  alter vheld_$held dc = $source
+end
+op
+let held_vh = v(xdut.vh_$held)
+print held_vh
+
+set wr_singlescale
+set wr_vecnames
+* voltage injection
+alter vbreak_$held acmag = 1
+ac dec 25 1k 10g
+wrdata voltage.dat v(xdut.g$held) v(xdut.hold_g$held)
+
+* current injection
+alter vbreak_$held acmag = 0
+alter ibreak_$held acmag = 1
+ac dec 25 1k 10g
+wrdata current.dat i(vbreak_$held)
+.endc
+.end
+}]
+}
+
 # Template for bin/blest pedestal, which sets the input level of each run.
 # Both reads of a channel fall in the second clock period, after start-up.
 proc blest::decks::pedestal {spec} {
@@ -234,7 +297,7 @@ proc blest::decks::write {kit} {
     blest::kit::load $kit
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set written {}
-    foreach bench {ac step supply loop pedestal} {
+    foreach bench {ac step supply loop pedestal hold} {
         set text "[$bench $spec]"
         set path [file join $blest::root benches $kit $bench.sp]
         set lines [split $text \n]

@@ -1,6 +1,7 @@
 namespace eval blest::floorplan {
     variable hold_aspect 2.0     ;# preferred width over height of the inner array
     variable dummy_fingers 1     ;# fingers of each dummy at an integrator row end
+    variable split {gmf.mirror gmf.tail gmf.pair integ.*}   ;# drawn as two interleaved halves
 }
 
 # FLOORPLAN COUNTS
@@ -9,6 +10,45 @@ namespace eval blest::floorplan {
 
 proc blest::floorplan::is_mos {device} {
     return [dict exists $device nf]
+}
+
+# Finger counts of the pieces that the layout draws for one device: the
+# interleaved roles come in two halves, the first one the larger.
+proc blest::floorplan::pieces {role fingers} {
+    variable split
+    set halved 0
+    foreach pattern $split {
+        if {[string match $pattern $role]} {
+            set halved 1
+        }
+    }
+    if {!$halved || $fingers < 2} {
+        return [list $fingers]
+    }
+    set first [expr {($fingers + 1) / 2}]
+    return [list $first [expr {$fingers - $first}]]
+}
+
+# JUNCTIONS
+# Drain and source diffusion of the pieces as the kit's generator draws them:
+# contacted strips between the fingers, the drain on the even strips counted
+# from the left end.  Areas in um2 and perimeters in um, each strip's whole
+# perimeter, as Magic extracts them.
+proc blest::floorplan::junctions {geometry role w l fingers} {
+    set end [dict get $geometry end]
+    set inner [dict get $geometry inner]
+    set stretch [dict get $geometry stretch]
+    set sums [dict create ad 0.0 pd 0.0 as 0.0 ps 0.0]
+    foreach count [pieces $role $fingers] {
+        set extra [expr {$count > 1 && $l < $stretch ? $stretch - $l : 0.0}]
+        for {set strip 0} {$strip <= $count} {incr strip} {
+            set length [expr {$strip == 0 || $strip == $count ? $end + $extra / 2.0 : $inner + $extra}]
+            set side [expr {$strip % 2 ? "s" : "d"}]
+            dict set sums a$side [expr {[dict get $sums a$side] + $w * $length}]
+            dict set sums p$side [expr {[dict get $sums p$side] + 2 * ($w + $length)}]
+        }
+    }
+    return $sums
 }
 
 # Hold capacitor array: inner columns are all A or all B, in BAAB order, and a

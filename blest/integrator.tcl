@@ -1,8 +1,4 @@
-namespace eval blest::size {
-    variable grid_start 1e6       ;# Hz, first point of the loop model's sweep
-    variable grid_stop 20e9
-    variable grid_points 400
-}
+namespace eval blest::size {}
 
 # INTEGRATOR AMPLIFIER
 # Two stages in a Miller loop: a pfet_01v8_lvt pair against vri with an nfet
@@ -24,14 +20,19 @@ proc blest::size::check_margin {loop corner margin limit} {
     }
 }
 
+proc blest::size::check_gain_margin {corner margin limit} {
+    if {$margin < $limit} {
+        blest::fail [format "hold loop gain margin %.1f dB is under %.1f dB at %s" $margin $limit $corner]
+    }
+}
+
 # Widths from the mirror ratios.  The second stage runs at the current
 # density of the mirror, so o1 sits at the mirror's Vgs when the pair is
 # balanced and the amplifier has no built-in offset.
-proc blest::size::integrator {spec plan unit} {
+proc blest::size::integrator {spec plan unit stage2} {
     set tail [expr {$unit * [width $plan integ.tail]}]
     set density [expr {$tail / 2 / [width $plan integ.mirror]}]
 
-    set stage2 [expr {[dict get $spec stage2_ua] * 1e-6}]
     dict set plan integ.load nf [expr {max(1, int(round($stage2 / $unit / [dict get $plan integ.load w])))}]
     set load [expr {$unit * [width $plan integ.load]}]
     dict set plan integ.drive nf [expr {max(1, int(round($load / $density / [dict get $plan integ.drive w])))}]
@@ -96,49 +97,9 @@ proc blest::size::amplifier {plan corner vdd vri vh currents} {
     return [dict create gm1 $gm1 gm2 $gm2 gm_f $gm_f g1 [expr {$gds_pair + $gds_mirror}] g2 [expr {$gds_drive + $gds_load}] \
         go $conductance first $first second $second follower $follower_gain \
         gain $gain gain_db [expr {20 * log10($gain)}] ro [expr {1.0 / $conductance}] \
+        gds_f $gds_f body_f $body gds_sink $gds_sink \
         vsg $vsg source $source o1 $vmirror o2 $o2 vgs_f $vgs_f vbp $vbp vbn $vbn \
         tail_vsd [expr {$vdd - $source}] load_vsd [expr {$vdd - $o2}] boost $boost boost_peak $boost_peak]
-}
-
-# Node capacitances of the loop model: gate and drain capacitance from the
-# tables and widths, plus the wiring that the last extraction found on each
-# node (the spec's wiring_pf), never less than the plain node allowance.
-proc blest::size::loop_caps {spec plan corner amplifier hold comp} {
-    set allowance [expr {[dict get $spec node_cap_pf] * 1e-12}]
-    set drain [expr {[dict get $spec drain_cap_ff_um] * 1e-15}]
-    set wiring [dict get $spec wiring_pf]
-    foreach node {g vh o1 o2} {
-        set wire($node) [expr {max([dict get $wiring $node] * 1e-12, $allowance)}]
-    }
-    dict with amplifier {}
-    set cg [expr {[value $plan integ.pair $corner cgg_w 0.45 0.3 $vsg] * [width $plan integ.pair] + $wire(g)}]
-    set c1 [expr {[value $plan integ.drive $corner cgg_w 0.45 0 $o1] * [width $plan integ.drive]\
-        + $drain * ([width $plan integ.pair] + [width $plan integ.mirror]) + $wire(o1)}]
-    set cf [expr {[value $plan integ.follower $corner cgg_w 0.45 0.3 $vgs_f] * [width $plan integ.follower]}]
-    set c2 [expr {(1 - $follower) * $cf + $drain * ([width $plan integ.drive] + [width $plan integ.load]) + $wire(o2)}]
-    set vh_node [expr {$drain * ([width $plan integ.follower] + [width $plan integ.sink]) + $wire(vh)}]
-    set gmf_gate [expr {[value $plan gmf.pair $corner cgg_w 0.45 0.3 0.6] * [width $plan gmf.pair]}]
-    set load [expr {[dict get $spec load_cap_pf] * 1e-12}]
-    return [dict create hold $hold comp $comp cg $cg c1 $c1 c2 $c2 track_load [expr {$gmf_gate + $vh_node}] \
-        hold_load [expr {$load + $vh_node}]]
-}
-
-# The same spec without the wiring allowances: the loop model of the
-# schematic, which the schematic ac bench checks.
-proc blest::size::unwired {spec} {
-    dict for {node value} [dict get $spec wiring_pf] {
-        dict set spec wiring_pf $node 0
-    }
-    return $spec
-}
-
-# Summing node: the source capacitance and the drains that meet there.
-proc blest::size::summing_cap {spec plan} {
-    set drain [expr {[dict get $spec drain_cap_ff_um] * 1e-15}]
-    set widths [expr {[width $plan gmf.pair] + [width $plan gmf.mirror] + [width $plan pedestal.sink]\
-        + 2 * ([width $plan steer.n] + [width $plan steer.p])}]
-    set wire [expr {max([dict get $spec wiring_pf iin], [dict get $spec node_cap_pf]) * 1e-12}]
-    return [expr {[dict get $spec source_cap_pf] * 1e-12 + $drain * $widths + $wire}]
 }
 
 proc blest::size::switch_conductance {plan corner vdd vri} {
@@ -149,61 +110,6 @@ proc blest::size::switch_conductance {plan corner vdd vri} {
             * [width $plan steer.p] / 0.05}]
     }
     return $conductance
-}
-
-# Amplifier at mid scale, its Cc and both loops at one corner.
-proc blest::size::corner_loops {spec plan corner vdd vri vrg hold gmf passives amplifier} {
-    set middle [amplifier $plan $corner $vdd $vri $vrg $amplifier]
-    set comp [capacitor_value $plan integ.comp [dict get $passives $corner]]
-    set caps [loop_caps $spec $plan $corner $middle $hold $comp]
-    set switch [expr {1.0 / [switch_conductance $plan $corner $vdd $vri]}]
-    return [list $middle $comp [loop_figures $middle $caps $gmf $switch [summing_cap $spec $plan]]]
-}
-
-# True when the hold or the track loop (loop) misses limit degrees at any
-# corner with count hold units; it stops at the first corner that misses.
-proc blest::size::misses_margin {spec plan corners windows predicted passives amplifier count loop limit} {
-    dict for {corner fields} $corners {
-        set hold [expr {$count * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
-        set loops [lindex [corner_loops $spec $plan $corner [dict get $fields vdd] \
-            [dict get $windows $corner vri] [dict get $windows $corner vrg] $hold \
-            [dict get $predicted $corner gmf] $passives $amplifier] 2]
-        if {[dict get $loops ${loop}_margin] < $limit} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# COMPENSATION
-# The Miller capacitor grows (a square MIM unit, 0.5 um at a time) until the
-# hold loop keeps its phase margin at every corner with the hold units that
-# equation (3) gives.  A larger Cc slows the integrator's own loop against the
-# poles of o2 and vh, which the wiring of the last extraction lowers.
-proc blest::size::compensation {spec plan corners windows predicted passives amplifier units} {
-    set limit [dict get $spec hold_margin_deg]
-    for {set side 8.0} {$side <= 30.0} {set side [expr {$side + 0.5}]} {
-        dict set plan integ.comp w $side
-        dict set plan integ.comp l $side
-        if {![misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $units hold $limit]} {
-            break
-        }
-    }
-    return $plan
-}
-
-# HOLD UNITS
-# Equation (3) gives the fewest units for the design bandwidth.  Units are
-# added while the track loop misses its phase margin at any corner, since a
-# larger C lowers the crossover against the integrator's own loop.
-proc blest::size::margin_units {spec plan corners windows predicted passives amplifier units} {
-    set limit [dict get $spec phase_margin_deg]
-    for {set count $units} {$count < $units + 8} {incr count} {
-        if {![misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $count track $limit]} {
-            return $count
-        }
-    }
-    return $count
 }
 
 # COMPLEX ARITHMETIC
@@ -316,95 +222,6 @@ proc blest::size::amplifier_poles {amplifier caps} {
     return [lsort -real -index 0 $poles]
 }
 
-# LOOP MODEL
-# Nodal analysis of one integrator: o1, o2, vh and, for the track loop, g.
-# Each row is a KCL equation in admittances; the last column is the source.
-
-proc blest::size::solve {rows} {
-    set count [llength $rows]
-    for {set column 0} {$column < $count} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
-            if {[cabs [lindex $rows $row $column]] > [cabs [lindex $rows $pivot $column]]} {
-                set pivot $row
-            }
-        }
-        set swap [lindex $rows $pivot]
-        lset rows $pivot [lindex $rows $column]
-        lset rows $column $swap
-        set head [lindex $rows $column $column]
-        for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
-            set factor [cdiv [lindex $rows $row $column] $head]
-            for {set index $column} {$index <= $count} {incr index} {
-                lset rows $row $index [cadd [lindex $rows $row $index] \
-                    [cmul [list [expr {-[lindex $factor 0]}] [expr {-[lindex $factor 1]}]] [lindex $rows $column $index]]]
-            }
-        }
-    }
-    set result [lrepeat $count {0 0}]
-    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rows $row $count]
-        for {set index [expr {$row + 1}]} {$index < $count} {incr index} {
-            set term [cmul [lindex $rows $row $index] [lindex $result $index]]
-            set sum [cadd $sum [list [expr {-[lindex $term 0]}] [expr {-[lindex $term 1]}]]]
-        }
-        lset result $row [cdiv $sum [lindex $rows $row $row]]
-    }
-    return $result
-}
-
-proc blest::size::admittance {conductance w capacitance} {
-    return [list $conductance [expr {$w * $capacitance}]]
-}
-
-# Hold loop broken at the pair gate: g floats, so it follows vh through the
-# divider C / (C + Cg).  Returns the loop gain.
-proc blest::size::hold_loop {s amplifier caps} {
-    dict with amplifier {}
-    dict with caps {}
-    set w [lindex $s 1]
-    set divider [expr {$hold / ($hold + $cg)}]
-    set series [expr {$hold * $cg / ($hold + $cg)}]
-    set rows [list \
-        [list [admittance $g1 $w [expr {$c1 + $comp}]] {0 0} [admittance 0 $w [expr {-$comp}]] [list $gm1 0]] \
-        [list [list $gm2 0] [admittance $g2 $w $c2] {0 0} {0 0}] \
-        [list [admittance 0 $w [expr {-$comp}]] [list [expr {-$gm_f}] 0] \
-             [admittance $go $w [expr {$comp + $series + $hold_load}]] {0 0}]]
-    lassign [solve $rows] o1 o2 vh
-    return [cmul $vh [list [expr {-$divider}] 0]]
-}
-
-# Track loop broken at the Gmf gate: Gmf drives the summing node, whose
-# capacitance takes its share of the current ahead of the steering switch
-# and g.  Returns the loop gain and vh per unit input current.
-proc blest::size::track_loop {s amplifier caps gmf switch node} {
-    dict with amplifier {}
-    dict with caps {}
-    set w [lindex $s 1]
-    set rows [list \
-        [list [admittance $g1 $w [expr {$c1 + $comp}]] {0 0} [admittance 0 $w [expr {-$comp}]] [list [expr {-$gm1}] 0] {0 0}] \
-        [list [list $gm2 0] [admittance $g2 $w $c2] {0 0} {0 0} {0 0}] \
-        [list [admittance 0 $w [expr {-$comp}]] [list [expr {-$gm_f}] 0] \
-             [admittance $go $w [expr {$comp + $hold + $track_load}]] [admittance 0 $w [expr {-$hold}]] {0 0}] \
-        [list {0 0} {0 0} [admittance 0 $w [expr {-$hold}]] [admittance 0 $w [expr {$hold + $cg}]] {1 0}]]
-    lassign [solve $rows] o1 o2 vh vg
-    set branch [cadd [list $switch 0] $vg]
-    set share [cdiv {1 0} [cadd {1 0} [cmul [list 0 [expr {$w * $node}]] $branch]]]
-    set impedance [cmul $vh $share]
-    return [list [cmul [list [expr {-$gmf}] 0] $impedance] $impedance]
-}
-
-proc blest::size::frequencies {} {
-    variable grid_start
-    variable grid_stop
-    variable grid_points
-    set list {}
-    for {set index 0} {$index < $grid_points} {incr index} {
-        lappend list [expr {$grid_start * pow($grid_stop / $grid_start, double($index) / ($grid_points - 1))}]
-    }
-    return $list
-}
-
 # First fall of a magnitude through a level on a log frequency grid, with
 # the phase unwrapped from the low end.  Returns the frequency and the phase
 # there, or {} when it never falls through.
@@ -440,47 +257,3 @@ proc blest::size::crossing {frequencies magnitudes phases level} {
     return {}
 }
 
-# Crossover and phase margin of both loops, and the -3 dB point of vh per
-# input current with the track loop closed.
-proc blest::size::loop_figures {amplifier caps gmf switch node} {
-    variable pi
-    set values [dict merge [dict filter $amplifier key gm1 gm2 gm_f g1 g2 go] [dict filter $caps key c1 c2]]
-    set gbw [expr {[dict get $amplifier gm1] / (2 * $pi * [dict get $caps comp])}]
-    set frequencies [frequencies]
-    foreach name {hold track closed} {
-        set magnitude($name) {}
-        set phase($name) {}
-    }
-    set reference {}
-    foreach frequency $frequencies {
-        set s [list 0 [expr {2 * $pi * $frequency}]]
-        set value [hold_loop $s $values $caps]
-        lappend magnitude(hold) [cabs $value]
-        lappend phase(hold) [carg $value]
-        lassign [track_loop $s $values $caps $gmf $switch $node] loop impedance
-        lappend magnitude(track) [cabs $loop]
-        lappend phase(track) [carg $loop]
-        set closed [cabs [cdiv $impedance [cadd {1 0} $loop]]]
-        if {$reference eq ""} {
-            set reference $closed
-        }
-        lappend magnitude(closed) [expr {$closed / $reference}]
-        lappend phase(closed) 0
-    }
-    set result [dict create gbw $gbw poles [amplifier_poles $values $caps]]
-    foreach name {hold track} {
-        set found [crossing $frequencies $magnitude($name) $phase($name) 1.0]
-        if {$found eq ""} {
-            blest::fail "the $name loop model never falls through unity gain"
-        }
-        lassign $found frequency angle
-        dict set result ${name}_crossover $frequency
-        dict set result ${name}_margin [expr {180 + $angle}]
-    }
-    set found [crossing $frequencies $magnitude(closed) $phase(closed) [expr {sqrt(0.5)}]]
-    if {$found eq ""} {
-        blest::fail "the closed track loop model never falls by 3 dB"
-    }
-    dict set result bandwidth [lindex $found 0]
-    return $result
-}

@@ -4,6 +4,8 @@ namespace eval blest::size {
     variable clock_ma 0.05       ;# clock generator, from the supply budget
     variable node_cap_f 0.3e-12  ;# summing node: source capacitance and parasitic allowance
     variable finger_um 5.0       ;# widest finger of a steering switch half
+    variable looked              ;# table values looked up in this sizing, see value
+    array set looked {}
 }
 
 # CHECKS
@@ -123,10 +125,17 @@ proc blest::size::table {plan role corner} {
     return [blest::table::load [blest::kit::get name] [dict get $plan $role device] $corner]
 }
 
-# Gate voltage of a device carrying a current, at its own bias.
+# Gate voltage of a device carrying a current, at its own bias, kept for the
+# rest of the sizing as value keeps its look-ups.
 proc blest::size::gate {plan role corner current width vds vsb} {
-    set table [table $plan $role $corner]
-    return [blest::table::vgs_for $table [dict get $plan $role l] $vds $vsb id_w [expr {$current / $width}]]
+    variable looked
+    set density [expr {$current / $width}]
+    set key "gate [dict get $plan $role device] $corner [dict get $plan $role l] $vds $vsb $density"
+    if {![info exists looked($key)]} {
+        set looked($key) [blest::table::vgs_for [table $plan $role $corner] [dict get $plan $role l] $vds $vsb \
+            id_w $density]
+    }
+    return $looked($key)
 }
 
 # A diode-connected device: Vgs found with Vds = Vgs, by a few substitutions.
@@ -138,9 +147,18 @@ proc blest::size::diode {plan role corner current width} {
     return $vgs
 }
 
+# A sizing looks up the same points many times as its loop search repeats,
+# so each value is kept for the rest of that sizing; design empties the
+# store when it starts, so a new sweep is always read.
 proc blest::size::value {plan role corner quantity vds vsb vgs} {
-    set table [table $plan $role $corner]
-    return [blest::table::at $table $quantity [dict get $plan $role l] $vds $vsb $vgs]
+    variable looked
+    set device [dict get $plan $role device]
+    set l [dict get $plan $role l]
+    set key "$device $corner $quantity $l $vds $vsb $vgs"
+    if {![info exists looked($key)]} {
+        set looked($key) [blest::table::at [table $plan $role $corner] $quantity $l $vds $vsb $vgs]
+    }
+    return $looked($key)
 }
 
 # One MIM unit of a capacitor role at a corner's density and edge growth.
@@ -172,10 +190,13 @@ proc blest::size::window_edges {plan corner vdd tail full quiescent peak margin}
 
 # SIZING
 
-proc blest::size::design {spec plan corners passives} {
+proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}} {
+    variable pi
     variable tail_factor
     variable clock_ma
     variable node_cap_f
+    variable looked
+    array unset looked
 
     set iref [expr {[dict get $spec iref_ua] * 1e-6}]
     set full [expr {[dict get $spec full_scale_ua] * 1e-6}]
@@ -195,7 +216,7 @@ proc blest::size::design {spec plan corners passives} {
     set tail [expr {$unit * [width $plan gmf.tail]}]
     dict set plan pedestal.sink nf [expr {int(round([dict get $spec pedestal_ua] / [dict get $spec iref_ua]\
         * [width $plan bias.ref] / [dict get $plan pedestal.sink w]))}]
-    set amplifier [integrator $spec $plan $unit]
+    set amplifier [integrator $spec $plan $unit [expr {[dict get $spec stage2_ua] * 1e-6}]]
     set plan [dict get $amplifier plan]
     dict unset amplifier plan
     dict set amplifier unit $unit
@@ -272,7 +293,8 @@ proc blest::size::design {spec plan corners passives} {
     set sheet [dict get $passives tt sheet_resistance]
     set ends [dict get $passives tt end_resistance]
     set resistor_width [blest::kit::get resistor width]
-    set resistor_length [expr {round(($resistance - $ends) / $sheet * $resistor_width * 100) / 100.0}]
+    set wired [expr {[wire_resistance $wiring xgmf_s1 rdeg pair] + [wire_resistance $wiring xgmf_s2 rdeg pair]}]
+    set resistor_length [expr {round(($resistance - $ends - $wired) / $sheet * $resistor_width * 100) / 100.0}]
     dict set plan gmf.rdeg l $resistor_length
 
     # predicted Gmf per corner; C for the design bandwidth at the lowest Gmf
@@ -281,7 +303,7 @@ proc blest::size::design {spec plan corners passives} {
     dict for {corner fields} $corners {
         lassign [pair_values $plan $corner [dict get $fields vdd] [dict get $windows $corner vrg] $tail] gm body
         set drawn [expr {[dict get $passives $corner sheet_resistance] * $resistor_length / $resistor_width\
-            + [dict get $passives $corner end_resistance]}]
+            + [dict get $passives $corner end_resistance] + $wired}]
         set gmf [degenerated $gm $drawn $body]
         dict set predicted $corner [dict create gm $gm body $body rdeg $drawn gmf $gmf]
         set gmf_low [expr {min($gmf_low, $gmf)}]
@@ -298,20 +320,87 @@ proc blest::size::design {spec plan corners passives} {
     }
     dict set plan integ.hold units $units
 
-    # Cc and hold units with the kit's nfet, then the switch narrowed as far as
-    # those units keep the track margin, then Cc and units again
+    # split, nulling resistor and Cc for the hold margin and hold units for the
+    # track margin with the kit's nfet; then the switch narrowed as far as
+    # those units keep the track margin, and the units again
     set candidates [switch_candidates $spec $plan $corners $windows]
     set plan [use_switch $plan [lindex $candidates end]]
     set fewest $units
-    set units [loops $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
-    set plan [dict get $units plan]
-    set switch [narrowest_switch $spec $plan $corners $windows $predicted $passives $amplifier \
-        [dict get $units units] $candidates]
-    set plan [use_switch $plan $switch]
-    set units [loops $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
-    set plan [dict get $units plan]
-    set units [dict get $units units]
-    dict set plan integ.hold units $units
+    set limit [dict get $spec hold_margin_deg]
+    set start $plan
+    set simulated {}
+    set kept {}
+    if {$layout ne ""} {
+        set kept [keep_drawn $spec $start $layout $corners $windows $predicted $passives $unit $candidates \
+            $wiring $kit]
+    }
+    if {$kept ne "" && [dict get $kept plan] ne ""} {
+        set plan [dict get $kept plan]
+        set amplifier [dict get $kept amplifier]
+        set chosen [dict create tried [dict get $kept tried]]
+        set simulated [dict get $kept simulated]
+    } else {
+        if {$kept ne ""} {
+            set tried [dict get $kept tried]
+        }
+        # The first pass sizes the loop model for the spec's hold margin.
+        # Each later pass learns by how much the model read high against the
+        # simulated hold loop of the plan before, sizes the model for the
+        # design margin plus that amount, and grows Cc until the simulation
+        # keeps the design margin.  Of the plans so confirmed, the one with the
+        # widest worst-corner track bandwidth is kept.
+        set best {}
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set chosen [compensate $spec $start $corners $windows $predicted $passives $unit $fewest $wiring $limit]
+            set plan [dict get $chosen plan]
+            set amplifier [dict get $chosen amplifier]
+            # switch, units and the check of both channels again until none
+            # moves: a switch narrowed for the units may ask for more, and more
+            # units or a larger Cc allow a narrower one
+            dict set plan integ.hold units [dict get $chosen units]
+            for {set round 0} {$round < 4} {incr round} {
+                set before $plan
+                set switch [narrowest_switch $spec $plan $corners $windows $predicted $passives $amplifier \
+                    [dict get $plan integ.hold units] $candidates $wiring]
+                set plan [use_switch $plan $switch]
+                dict set plan integ.hold units [margin_units $spec $plan $corners $windows $predicted $passives \
+                    $amplifier $fewest $wiring]
+                set plan [settle $spec $plan $corners $windows $predicted $passives $amplifier $wiring]
+                if {$plan eq $before} {
+                    break
+                }
+            }
+            if {$kit eq ""} {
+                break
+            }
+            if {$pass == 0} {
+                set figures [simulated_hold $kit $spec $plan $corners $passives $wiring \
+                    [file join $blest::table::build $kit size]]
+            } else {
+                set confirmed [confirm $kit $spec $plan $corners $windows $predicted $passives $amplifier $wiring]
+                set plan [dict get $confirmed plan]
+                set figures [dict get $confirmed simulated]
+                dict set confirmed limits $limit
+                set width [worst_bandwidth $spec $plan $corners $windows $predicted $passives $amplifier $wiring]
+                if {$best eq "" || $width > [dict get $best width]} {
+                    set best [dict create plan $plan amplifier $amplifier chosen $chosen simulated $confirmed width $width]
+                }
+            }
+            set next [calibrated_limits $spec $plan $corners $windows $predicted $passives $amplifier $wiring $figures]
+            if {$pass > 0 && [same_limits $limit $next]} {
+                break
+            }
+            set limit $next
+        }
+        if {$best ne ""} {
+            dict with best {}
+        }
+        if {$kept ne ""} {
+            dict set chosen tried [concat $tried [dict get $chosen tried]]
+        }
+    }
+    set units [dict get $plan integ.hold units]
+    set gain_tail [dict get $amplifier tail]
 
     # per-corner predictions and checks
     dict for {corner fields} $corners {
@@ -344,41 +433,37 @@ proc blest::size::design {spec plan corners passives} {
         }
         set gain_db [tcl::mathfunc::min {*}$gains]
         check_gain $corner $gain_db [dict get $spec integrator_gain_db]
-        lassign [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] middle comp loops
-        set bare [lindex [corner_loops [unwired $spec] $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier] 2]
+        set middle [amplifier $plan $corner $vdd $vri $vrg $amplifier]
+        set comp [capacitor_value $plan integ.comp [dict get $passives $corner]]
+        set loops [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier $wiring]
+        set bare [corner_loops $spec $plan $corner $vdd $vri $vrg $hold $gmf $passives $amplifier [bare_wiring] \
+            [list $vrg]]
+        set poles [amplifier_poles $middle [lumped_caps $spec $plan $corner $vdd $vri $vrg $amplifier $passives \
+            $hold $wiring]]
         set current [expr {$iref + $unit * ([width $plan bias.pdiode] + [width $plan bias.rileg] + [width $plan bias.rgleg])\
             + 2 * $tail + 2 * ($gain_tail + [dict get $amplifier stage2] + [dict get $amplifier sinkleg] + $quiescent\
             + [dict get $middle boost]) + $clock_ma * 1e-3}]
         check_supply $corner $current $supply_limit
         check_margin track $corner [dict get $loops track_margin] [dict get $spec phase_margin_deg]
         check_margin hold $corner [dict get $loops hold_margin] [dict get $spec hold_margin_deg]
+        check_gain_margin $corner [dict get $loops hold_gain_margin] [dict get $spec hold_gain_margin_db]
 
         dict set report $corner [dict merge [dict get $windows $corner] [dict get $predicted $corner] \
             [dict create hold $hold bandwidth [dict get $loops bandwidth] equation $bandwidth \
                  schematic [dict get $bare bandwidth] \
                  overdrive $overdrive p_overdrive $p_overdrive \
                  pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current gains $gains \
-                 gain_db $gain_db comp $comp] $loops [dict filter $middle key o1 o2 tail_vsd load_vsd boost boost_peak]]
+                 gain_db $gain_db comp $comp poles $poles \
+                 gbw [expr {[dict get $middle gm1] / (2 * $pi * $comp)}] \
+                 null [expr {[dict exists $plan integ.null] ? [null_resistance $plan [dict get $passives $corner]] : 0}]] \
+                 $loops [dict filter $middle key o1 o2 tail_vsd load_vsd boost boost_peak]]
     }
 
     return [dict create plan $plan report $report \
         summary [dict create gmf_target $gmf_target hard_corner $hard_corner gmf_low $gmf_low \
-            capacitance $capacitance resistance $resistance resistor_length $resistor_length \
+            capacitance $capacitance resistance $resistance resistor_length $resistor_length wired $wired \
+            tried [dict get $chosen tried] simulated $simulated \
             tail $tail gain_tail $gain_tail stage2 [dict get $amplifier stage2] quiescent $quiescent unit $unit]]
-}
-
-# Cc for the hold loop and units for the track loop depend on each other.
-proc blest::size::loops {spec plan corners windows predicted passives amplifier fewest} {
-    set units $fewest
-    for {set round 0} {$round < 6} {incr round} {
-        set plan [compensation $spec $plan $corners $windows $predicted $passives $amplifier $units]
-        set next [margin_units $spec $plan $corners $windows $predicted $passives $amplifier $fewest]
-        if {$next == $units} {
-            break
-        }
-        set units $next
-    }
-    return [dict create plan $plan units $units]
 }
 
 # Gate capacitance in conduction, drain overlap capacitance (both per um) and
@@ -485,18 +570,18 @@ proc blest::size::use_switch {plan candidate} {
 # the narrowest that keeps the track margin with units hold units, the one
 # with the least charge wins.  The margin falls as the nfet narrows, so a
 # bisection finds that narrowest nfet.
-proc blest::size::narrowest_switch {spec plan corners windows predicted passives amplifier units candidates} {
+proc blest::size::narrowest_switch {spec plan corners windows predicted passives amplifier units candidates wiring} {
     set limit [dict get $spec phase_margin_deg]
     set low 0
     set high [expr {[llength $candidates] - 1}]
     if {[misses_margin $spec [use_switch $plan [lindex $candidates $high]] $corners $windows $predicted \
-            $passives $amplifier $units track $limit]} {
+            $passives $amplifier $units track $limit $wiring]} {
         return [lindex $candidates $high]
     }
     while {$low < $high} {
         set middle [expr {($low + $high) / 2}]
         if {[misses_margin $spec [use_switch $plan [lindex $candidates $middle]] $corners $windows $predicted \
-                $passives $amplifier $units track $limit]} {
+                $passives $amplifier $units track $limit $wiring]} {
             set low [expr {$middle + 1}]
         } else {
             set high $middle
@@ -538,14 +623,19 @@ proc blest::size::report {kit sizing} {
     lappend lines [format "Gmf target %.3f mS from the window at %s; lowest predicted Gmf %.3f mS" \
         [expr {[dict get $summary gmf_target] * 1e3}] [dict get $summary hard_corner] \
         [expr {[dict get $summary gmf_low] * 1e3}]]
-    lappend lines [format "Rs %.0f ohm (l = %.2f um); C %.3f pF needed, %d units drawn" \
-        [dict get $summary resistance] [dict get $summary resistor_length] \
+    lappend lines [format "Rs %.0f ohm with %.0f ohm of recorded wiring to the pair sources (l = %.2f um); C %.3f pF needed, %d units drawn" \
+        [dict get $summary resistance] [dict get $summary wired] [dict get $summary resistor_length] \
         [expr {[dict get $summary capacitance] * 1e12}] [dict get $sizing plan integ.hold units]]
     lappend lines [format "Gmf tails %.0f uA each; integrator tails %.0f uA, second stages %.0f uA, follower sinks %.0f uA" \
         [expr {[dict get $summary tail] * 1e6}] [expr {[dict get $summary gain_tail] * 1e6}] \
         [expr {[dict get $summary stage2] * 1e6}] [expr {[dict get $summary quiescent] * 1e6}]] ""
 
-    lappend lines "Headroom stack (V)"
+    lappend lines "Compensation candidates (tail fingers, nulling resistor body, least Cc side for the hold phase and gain margins on"
+    lappend lines "channel A at mid scale, hold units for the track margin, worst-corner track bandwidth)"
+    foreach line [dict get $summary tried] {
+        lappend lines "  $line"
+    }
+    lappend lines "" "Headroom stack (V)"
     lappend lines [format "%-10s %6s %6s %8s %8s %8s %8s" corner vri vrg bottom gmf_top fol_top window]
     dict for {corner fields} $report {
         dict with fields {}
@@ -560,13 +650,30 @@ proc blest::size::report {kit sizing} {
         lappend lines [format "%-10s %7.1f %7.1f %7.1f %6.3f %6.3f %7.3f %7.3f %9.2f %9.0f" $corner {*}$gains $o1 $o2 \
             $tail_vsd $load_vsd [expr {$boost * 1e6}] [expr {$boost_peak * 1e6}]]
     }
-    lappend lines "" "Loops (Cc, gm1/Cc, crossover and phase margin of the hold loop and of the track loop at mid scale)"
-    lappend lines [format "%-10s %6s %8s %9s %8s %9s %8s" corner Cc_pF gbw_MHz hold_MHz hold_PM track_MHz track_PM]
+    lappend lines "" "Loops with the recorded wiring (Cc, nulling resistor, gm1/Cc; crossover and phase margin of the"
+    lappend lines "hold loop, worst of both channels at the bottom, middle and top of the held range, with the channel"
+    lappend lines "and the held vh where it is least, and the least gain margin; the track loop at mid scale, worse channel)"
+    lappend lines [format "%-10s %6s %6s %8s %9s %8s %7s %4s %7s %9s %8s" corner Cc_pF Rz_ohm gbw_MHz hold_MHz hold_PM \
+        GM_dB ch held_V track_MHz track_PM]
     dict for {corner fields} $report {
         dict with fields {}
-        lappend lines [format "%-10s %6.3f %8.0f %9.0f %8.1f %9.1f %8.1f" $corner [expr {$comp * 1e12}] \
-            [expr {$gbw / 1e6}] [expr {$hold_crossover / 1e6}] $hold_margin \
+        lappend lines [format "%-10s %6.3f %6.0f %8.0f %9.0f %8.1f %7.1f %4s %7.3f %9.1f %8.1f" $corner [expr {$comp * 1e12}] \
+            $null [expr {$gbw / 1e6}] [expr {$hold_crossover / 1e6}] $hold_margin $hold_gain_margin $channel $hold_level \
             [expr {$track_crossover / 1e6}] $track_margin]
+    }
+    set simulated [dict get $summary simulated]
+    if {$simulated ne ""} {
+        lappend lines "" "Hold loop simulated on the schematic with the recorded wiring as lumped elements (bin/blest hold"
+        lappend lines "on that netlist, worst of both channels at 0, 128 and 256 uA; Cc grows until every corner keeps"
+        lappend lines [format "%g deg)" [dict get $simulated target]]
+        lappend lines [format "%-10s %8s %9s %4s %7s %7s %9s %8s" corner hold_PM hold_MHz ch uA GM_dB model_PM model_GM]
+        dict for {corner figures} [dict get $simulated simulated] {
+            dict with figures {}
+            lappend lines [format "%-10s %8.1f %9.0f %4s %7s %7.1f %9.1f %8.1f" $corner $margin [expr {$crossover / 1e6}] \
+                $channel $level $gain_margin [dict get $report $corner hold_margin] \
+                [dict get $report $corner hold_gain_margin]]
+        }
+        lappend lines "Rounds: [join [dict get $simulated history] {; }]"
     }
     lappend lines "" "Amplifier poles (g to vh with C to ground and Cc in place, at mid scale; a complex pair shows once,"
     lappend lines "with its natural frequency and Q)"
@@ -624,7 +731,35 @@ proc blest::size::sizing {kit design} {
     foreach corner [dict keys $corners] {
         dict set passives $corner [blest::table::passives $kit $corner]
     }
-    return [design $spec [blest::kit::get th] $corners $passives]
+    set wiring [wiring $kit]
+    return [design $spec [blest::kit::get th] $corners $passives $wiring $kit [drawn $kit $spec $wiring]]
+}
+
+# The devices of the committed sizing record when the wiring was extracted
+# from its layout (the digests agree), else nothing.
+proc blest::size::drawn {kit spec wiring {path {}}} {
+    if {$path eq ""} {
+        set path [blest::record::path $kit [dict get $spec cell]]
+    }
+    if {[dict get $wiring source] ne "extraction" || ![file exists $path]
+            || [dict get $wiring digest] ne [blest::wiring::digest $path]} {
+        return {}
+    }
+    set record [blest::load_data $path record]
+    if {![dict exists $record devices]} {
+        blest::fail "$path: record has no key devices"
+    }
+    return [dict get $record devices]
+}
+
+# Wiring of the last extraction, or for a kit that has none yet the
+# committed allowances.
+proc blest::size::wiring {kit} {
+    set path [blest::wiring::path $kit]
+    if {![file exists $path] && [blest::kit::get wiring] eq "allowance"} {
+        set path [blest::wiring::path $kit allowance]
+    }
+    return [blest::wiring::load $path $kit]
 }
 
 proc blest::size::run {kit design} {

@@ -3,7 +3,7 @@ namespace eval blest::sweep {
     variable step 0.02                               ;# V, Vgs grid
     variable drains {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2}  ;# V, plus vdd/2 and vdd
     variable bulks {0 0.3 0.6 0.9 1.2 1.6}               ;# V, source above bulk
-    variable probes {id gm gds cgg cgso cgdo cgbo vth}
+    variable probes {id gm gds cgg cgb cgso cgdo cgbo vth capbd}
     variable resistor_lengths {10 20}                ;# um
     variable capacitor_sides {10 30}                 ;# um, square plates
 }
@@ -107,7 +107,7 @@ proc blest::sweep::device_deck {device corner} {
     set index 0
     foreach length [dict get $entry lengths] {
         incr index
-        lappend lines "xm$index d g 0 b $model w=$width l=$length nf=1"
+        lappend lines "xm$index d g 0 b $model w=$width l=$length nf=1 [junction_fields]"
         set names {}
         foreach probe $probes {
             lappend names [probe $model $index $probe]
@@ -134,6 +134,17 @@ proc blest::sweep::device_deck {device corner} {
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# The drain of a swept device is one end strip of the kit's generator, so
+# capbd over its area gives the junction capacitance per um2 of a drawn
+# strip, its sidewalls included.
+proc blest::sweep::junction_fields {} {
+    variable width
+    set end [dict get [blest::kit::get diffusion] end]
+    set area [blest::format_number [expr {$width * $end}]]
+    set perimeter [blest::format_number [expr {2 * ($width + $end)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 proc blest::sweep::probe {model index name} {
@@ -202,21 +213,22 @@ proc blest::sweep::device_table {device corner run} {
             set index 0
             foreach length $lengths {
                 incr index
-                set curve [dict create gm_id {} id_w {} ft {} gds_id {} vth {} cgg_w {} cov_w {}]
+                set curve [dict create gm_id {} id_w {} ft {} gds_id {} vth {} cgg_w {} cov_w {} cgb_w {} cj_a {}]
+                set area [expr {$width * [dict get [blest::kit::get diffusion] end]}]
                 foreach probe $probes {
                     set column($probe) [dict get $columns [probe $model $index $probe]]
                 }
                 foreach sweep [dict get $columns sweep] id $column(id) gm $column(gm) \
-                        gds $column(gds) cgg $column(cgg) cgso $column(cgso) \
-                        cgdo $column(cgdo) cgbo $column(cgbo) vth $column(vth) {
+                        gds $column(gds) cgg $column(cgg) cgb $column(cgb) cgso $column(cgso) \
+                        cgdo $column(cgdo) cgbo $column(cgbo) vth $column(vth) capbd $column(capbd) {
                     set id [expr {abs($id)}]
                     if {$id <= 0} {
                         blest::fail "$file: no drain current for l=$length at vgs=$sweep"
                     }
                     set total [expr {$cgg + $cgso + $cgdo + $cgbo}]
-                    if {$gm <= 0 || $total <= 0} {
-                        blest::fail "$file: gm $gm and gate capacitance $total\
-                            for l=$length at vgs=$sweep"
+                    if {$gm <= 0 || $total <= 0 || $capbd <= 0} {
+                        blest::fail "$file: gm $gm, gate capacitance $total and junction\
+                            capacitance $capbd for l=$length at vgs=$sweep"
                     }
                     dict lappend curve gm_id [blest::table::number [expr {$gm / $id}]]
                     dict lappend curve id_w [blest::table::number [expr {$id / $width}]]
@@ -225,6 +237,10 @@ proc blest::sweep::device_table {device corner run} {
                     dict lappend curve vth [blest::table::number [expr {abs($vth)}]]
                     dict lappend curve cgg_w [blest::table::number [expr {$total / $width}]]
                     dict lappend curve cov_w [blest::table::number [expr {$cgdo / $width}]]
+                    # Gate-bulk capacitance vanishes in strong inversion; a zeptofarad
+                    # floor keeps it on the logarithmic scale of the look-up.
+                    dict lappend curve cgb_w [blest::table::number [expr {max(abs($cgb) + $cgbo, 1e-21) / $width}]]
+                    dict lappend curve cj_a [blest::table::number [expr {$capbd / $area}]]
                 }
                 dict set curves [list $length $vds $vsb] $curve
             }
@@ -240,7 +256,7 @@ proc blest::sweep::device_table {device corner run} {
         temp [dict get $fields temp] \
         vdd $vdd \
         width $width \
-        units {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um} \
+        units {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um cgb_w F/um cj_a F/um2} \
         lengths $lengths \
         vds [drain_grid $vdd] \
         vsb [bulk_grid] \

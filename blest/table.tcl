@@ -1,7 +1,7 @@
 namespace eval blest::table {
     variable build [file join $blest::root build]   ;# tables live in BUILD/KIT/tables
-    variable quantities {gm_id id_w ft gds_id vth cgg_w cov_w}
-    variable logarithmic {id_w ft cgg_w cov_w}      ;# interpolated on a log scale
+    variable quantities {gm_id id_w ft gds_id vth cgg_w cov_w cgb_w cj_a}
+    variable logarithmic {id_w ft cgg_w cov_w cgb_w cj_a}      ;# interpolated on a log scale
     variable cache [dict create]
 }
 

@@ -89,14 +89,10 @@ proc floor::fingers {role} {
     return [dict get [blest::record::device $record $role] nf]
 }
 
-# Fingers of a device split in two halves for interleaving.
+# Fingers of a device split in two halves for interleaving; the netlist
+# writer reads the same split for the junction areas.
 proc floor::halves {role} {
-    set nf [fingers $role]
-    if {$nf < 2} {
-        return [list $nf]
-    }
-    set first [expr {($nf + 1) / 2}]
-    return [list $first [expr {$nf - $first}]]
+    return [blest::floorplan::pieces $role [fingers $role]]
 }
 
 # ABBA group: first halves of A then B, second halves mirrored (BAAB when B
@@ -200,11 +196,14 @@ proc floor::integrator {role} {
     return [interleave $role [integrator_nets $role] 1 [expr {$role in $b_outer ? "B" : "A"}]]
 }
 
-# Miller capacitors, top plate on o1 and bottom plate on the follower output.
+# Miller capacitors, top plate on z behind the nulling resistor from o1 and
+# bottom plate on the follower output.
 proc floor::compensation {} {
     return [list \
-        [capacitor integ.comp [dict create t ia.o1 b vh_a]] \
-        [capacitor integ.comp [dict create t ib.o1 b vh_b]]]
+        [resistor integ.null [dict create p ia.o1 m ia.z]] \
+        [capacitor integ.comp [dict create t ia.z b vh_a]] \
+        [capacitor integ.comp [dict create t ib.z b vh_b]] \
+        [resistor integ.null [dict create p ib.o1 m ib.z]]]
 }
 
 # BIAS AND PEDESTAL

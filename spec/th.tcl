@@ -16,12 +16,12 @@ set spec {
     follower_peak_ua 256
     follower_quiescent_ua 280
     stage2_ua 40
+    integrator_ua 140
     integrator_gain_db 40
     phase_margin_deg 60
-    hold_margin_deg 45
-    node_cap_pf 0.02
-    drain_cap_ff_um 0.8
-    wiring_pf {iin 0.15 g 0.19 vh 0.32 o1 0.09 o2 0.05}
+    hold_margin_deg 60
+    hold_design_deg 64
+    hold_gain_margin_db 2
     supply_ma 2.0
     settle_lsb 0.5
     step_lead_ns 10

@@ -16,16 +16,6 @@ proc near {value expected {tolerance 1e-6}} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# An amplifier far faster than the loops: gm1 = 0.6 mS into Cc = 0.2 pF,
-# second stage and follower poles above 20 GHz, DC gain 1000.
-proc fast_amplifier {} {
-    return [dict create gm1 0.6e-3 g1 0.6e-5 gm2 10e-3 g2 1e-4 gm_f 1.0 go 1.0 c1 1e-16 c2 1e-16]
-}
-
-proc ideal_caps {hold comp} {
-    return [dict create hold $hold comp $comp cg 0.1e-12 c1 1e-16 c2 1e-16 track_load 1e-16 hold_load 1e-16]
-}
-
 # BOUNDS, A CASE ON EACH SIDE
 
 test integrator-1.1 {gain just under 40 dB fails and names the corner} -body {
@@ -46,16 +36,6 @@ test integrator-1.4 {phase margin just over 60 degrees passes} -body {
 
 # NUMERICS
 
-test integrator-2.1 {complex solve of a 2 x 2 system} -body {
-    # (1+j) x + 2 y = 3 + j,  x - j y = 1 - 2j  ->  x = 1, y = 1 - ... checked by substitution
-    set rows {{{1 1} {2 0} {3 1}} {{1 0} {0 -1} {1 -2}}}
-    lassign [blest::size::solve $rows] x y
-    set first [blest::size::cadd [blest::size::cmul {1 1} $x] [blest::size::cmul {2 0} $y]]
-    set second [blest::size::cadd $x [blest::size::cmul {0 -1} $y]]
-    list [format %.6f [lindex $first 0]] [format %.6f [lindex $first 1]] \
-        [format %.6f [lindex $second 0]] [format %.6f [lindex $second 1]]
-} -result {3.000000 1.000000 1.000000 -2.000000}
-
 test integrator-2.2 {crossing interpolates on the log grid and unwraps through -180} -body {
     set frequencies {1e6 1e7 1e8 1e9}
     set magnitudes {100 10 1.0000001 0.1}
@@ -72,37 +52,6 @@ test integrator-2.3 {a phase past -180 is not read as a positive angle} -body {
 test integrator-2.4 {a magnitude that never falls through the level gives nothing} -body {
     blest::size::crossing {1e6 1e7} {0.5 0.2} {-90 -90} 1.0
 } -result {}
-
-# HAND CALCULATIONS
-# Hold loop: C / (C + Cg) gm1 / (2 pi Cc) = (1.5 / 1.6) 0.6 mS / (2 pi 0.2 pF)
-# = 447.6 MHz, with 90 degrees because the other poles are far away.
-# Track loop: the integrator Gmf / (2 pi f C) crosses at 127.32 MHz alone; the
-# closed hold loop adds a pole at 447.6 MHz, so |T| = 1 where
-# f sqrt(1 + (f / 447.6)^2) = 127.32, at 122.8 MHz, and the margin is
-# 90 - atan(122.8 / 447.6) = 74.7 degrees.
-
-test integrator-3.1 {track crossover is Gmf / (2 pi C) behind the closed hold loop} -body {
-    set figures [blest::size::loop_figures [fast_amplifier] [ideal_caps 1.5e-12 0.2e-12] 1.2e-3 0 0]
-    list [near [dict get $figures track_crossover] 122.8e6 0.01] \
-        [expr {abs([dict get $figures track_margin] - 74.7) < 1}]
-} -result {1 1}
-
-test integrator-3.2 {doubling C halves the track crossover} -body {
-    set single [blest::size::loop_figures [fast_amplifier] [ideal_caps 1.5e-12 0.2e-12] 1.2e-3 0 0]
-    set double [blest::size::loop_figures [fast_amplifier] [ideal_caps 3e-12 0.2e-12] 1.2e-3 0 0]
-    near [expr {[dict get $single track_crossover] / [dict get $double track_crossover]}] 2.0 0.03
-} -result 1
-
-test integrator-3.3 {hold crossover is the divider times gm1 / (2 pi Cc)} -body {
-    set figures [blest::size::loop_figures [fast_amplifier] [ideal_caps 1.5e-12 0.2e-12] 1.2e-3 0 0]
-    near [dict get $figures hold_crossover] 447.6e6 0.03
-} -result 1
-
-test integrator-3.4 {a summing-node capacitance ahead of the switch costs track margin} -body {
-    set clean [blest::size::loop_figures [fast_amplifier] [ideal_caps 1.5e-12 0.2e-12] 1.2e-3 500 0]
-    set loaded [blest::size::loop_figures [fast_amplifier] [ideal_caps 1.5e-12 0.2e-12] 1.2e-3 500 1e-12]
-    expr {[dict get $loaded track_margin] < [dict get $clean track_margin] - 5}
-} -result 1
 
 # AMPLIFIER POLES
 
@@ -167,8 +116,35 @@ test integrator-5.4 {no capacitance at all fails rather than giving poles} -body
         {c1 0 c2 0 comp 0 hold 0 hold_load 0}}
 } -result {BLEST {the amplifier model has fewer than three poles}}
 
+# WIRING IN THE LOOP MODEL
+# A record with vh_a at 300 fF of which 100 fF couple to ga and 20 fF to the
+# other channel's gb, and ga at 150 fF: the model puts 200 fF from vc to
+# ground (gb is not a node of channel A), 50 fF from x to ground and the
+# 100 fF between them.
+
+set record {totals {vh_a 300 ga 150 gb 170} couplings {{ga vh_a} 100 {gb vh_a} 20} resistance {}}
+
+test integrator-3.1 {couplings between model nodes stay couplings, the rest goes to ground} -body {
+    lsort [blest::size::wire_elements $record a {x xp y vc vf}]
+} -result {{c vc 0 2e-13} {c x 0 5e-14} {c x vc 1e-13}}
+
+test integrator-3.2 {channel B reads its own nets and none of channel A} -body {
+    blest::size::wire_elements $record b {x vc}
+} -result {{c x 0 1.7e-13}}
+
+test integrator-3.3 {a recorded resistance is read, a missing one is none} -body {
+    set wired {totals {} couplings {} resistance {{vh_a follower hold} 75}}
+    list [blest::size::wire_resistance $wired vh_a follower hold] [blest::size::wire_resistance $wired vh_b follower hold]
+} -result {75 0.0}
+
+test integrator-3.4 {no wiring at all is empty} -body {
+    blest::size::wire_elements [blest::size::bare_wiring] a {x vc}
+} -result {}
+
 # WHOLE SIZING
-# These read build/sky130/tables, which `make` writes before the tests run.
+# These read build/sky130/tables, which `make` writes before the tests run,
+# and the committed wiring record.  The sizing is the loop model's alone;
+# the simulated hold margin needs a kit name (bin/blest size does that).
 
 blest::kit::load sky130
 set spec [blest::load_data [file join [file dirname $here] spec th.tcl] spec]
@@ -177,13 +153,31 @@ set passives [dict create]
 foreach corner [dict keys $corners] {
     dict set passives $corner [blest::table::passives sky130 $corner]
 }
-set sizing [blest::size::design $spec [blest::kit::get th] $corners $passives]
+set wiring [blest::size::wiring sky130]
+set sizing [blest::size::design $spec [blest::kit::get th] $corners $passives $wiring]
 
+proc reversed {dictionary} {
+    set result [dict create]
+    foreach key [lreverse [dict keys $dictionary]] {
+        dict set result $key [dict get $dictionary $key]
+    }
+    return $result
+}
+
+proc amplifier_of {sizing} {
+    set plan [dict get $sizing plan]
+    return [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
+        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
+        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+}
+
+# The drive has whole fingers, so its density is the mirror's to within
+# half a finger.
 test integrator-4.1 {the second stage runs at the mirror's current density} -body {
     set plan [dict get $sizing plan]
     set mirror [expr {[dict get $sizing summary gain_tail] / 2 / [blest::size::width $plan integ.mirror]}]
-    set drive [expr {[dict get $sizing summary stage2] / [blest::size::width $plan integ.drive]}]
-    near $drive $mirror 0.05
+    set exact [expr {[dict get $sizing summary stage2] / $mirror / [dict get $plan integ.drive w]}]
+    expr {abs([dict get $plan integ.drive nf] - $exact) <= 0.5}
 } -result 1
 
 test integrator-4.2 {every corner reports gains at three points of the swing, all over 40 dB} -body {
@@ -198,31 +192,57 @@ test integrator-4.2 {every corner reports gains at three points of the swing, al
 
 test integrator-4.3 {a gain bound no amplifier meets stops the sizing} -body {
     set tight [dict replace $spec integrator_gain_db 80]
-    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
-} -match regexp -result {^integrator gain \d+\.\d dB is under 80\.0 dB at (tt|slow_cold|fast_hot)$}
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
+} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's margin (60 deg in the loop model):
+tail * fingers: gain under 80 dB*}
 
 test integrator-4.4 {a hold margin no Cc meets stops the sizing} -body {
-    set tight [dict replace $spec hold_margin_deg 89]
-    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
-} -match regexp -result {^(hold|track) loop phase margin \d+\.\d deg is under (89|60)\.0 deg at (tt|slow_cold|fast_hot)$}
+    set tight [dict replace $spec hold_margin_deg 150]
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
+} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's margin (150 deg in the loop model):*no Cc keeps the hold margin*}
 
-test integrator-4.6 {Cc is the smallest square that keeps the hold margin} -body {
+# Hold loop of channel A at mid scale on the schematic (no wiring): the
+# crossover is near gm1 / (2 pi Cc) times the divider C / (C + Cx), Cx being
+# the other capacitance on g and the pair gate.  The poles beyond and the
+# nulling resistor move it by a few per cent; 20 % still catches a factor of
+# two or Cc taken for C.
+test integrator-4.5 {hold crossover against gm1 / (2 pi Cc) and the divider at every corner} -body {
     set plan [dict get $sizing plan]
-    set units [dict get $plan integ.hold units]
-    set side [dict get $plan integ.comp w]
-    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
-        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
-        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
+    set amplifier [amplifier_of $sizing]
+    set ok {}
+    dict for {corner fields} [dict get $sizing report] {
+        set vdd [dict get $corners $corner vdd]
+        set values [blest::size::devices $plan $corner $vdd [dict get $fields vri] [dict get $fields vrg] $amplifier]
+        set elements [blest::size::integrator_network $spec $plan $corner $vdd [dict get $fields vri] $values \
+            $passives [dict get $fields hold] [blest::size::bare_wiring] a hold]
+        set others 0.0
+        foreach element $elements {
+            lassign $element kind a b value
+            if {$kind eq "c" && ($a in {x xp y} || $b in {x xp y}) && !($a eq "x" && $b eq "vc")} {
+                set others [expr {$others + $value}]
+            }
+        }
+        set hold [dict get $fields hold]
+        set hand [expr {[dict get $values gm1] / (2 * acos(-1) * [dict get $fields comp]) * $hold / ($hold + $others)}]
+        set model [dict get [blest::size::loop_margin [list blest::size::hold_gain $elements]] crossover]
+        lappend ok [expr {abs($model / $hand - 1) < 0.2}]
+    }
+    set ok
+} -result {1 1 1}
+
+test integrator-4.6 {half a micron less Cc misses the hold margin at some corner} -body {
+    set plan [dict get $sizing plan]
+    set amplifier [amplifier_of $sizing]
     set result {}
+    set side [dict get $plan integ.comp w]
     foreach trial [list [expr {$side - 0.5}] $side] {
         dict set plan integ.comp w $trial
         dict set plan integ.comp l $trial
         set least Inf
         dict for {corner fields} [dict get $sizing report] {
-            set unit [expr {[dict get $fields hold] / $units}]
-            set loops [lindex [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
+            set loops [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
                 [dict get $fields vri] [dict get $fields vrg] [dict get $fields hold] [dict get $fields gmf] \
-                $passives $amplifier] 2]
+                $passives $amplifier $wiring]
             set least [expr {min($least, [dict get $loops hold_margin])}]
         }
         lappend result [expr {$least >= [dict get $spec hold_margin_deg]}]
@@ -240,6 +260,20 @@ test integrator-4.7 {every corner has a schematic bandwidth of its own, apart fr
     set ok
 } -result 1
 
+test integrator-4.8 {the wiring costs hold margin at every corner} -body {
+    set plan [dict get $sizing plan]
+    set amplifier [amplifier_of $sizing]
+    set ok {}
+    dict for {corner fields} [dict get $sizing report] {
+        set arguments [list $spec $plan $corner [dict get $corners $corner vdd] [dict get $fields vri] \
+            [list [dict get $fields vrg]] [dict get $fields hold] $passives $amplifier]
+        set bare [blest::size::hold_figures {*}$arguments [blest::size::bare_wiring] a]
+        set wired [blest::size::hold_figures {*}$arguments $wiring a]
+        lappend ok [expr {[dict get $wired margin] < [dict get $bare margin] - 3}]
+    }
+    set ok
+} -result {1 1 1}
+
 test integrator-4.10 {the dominant pole is gm1/Cc over the DC gain within 15 % at every corner} -body {
     set ok 1
     dict for {corner fields} [dict get $sizing report] {
@@ -252,41 +286,50 @@ test integrator-4.10 {the dominant pole is gm1/Cc over the DC gain within 15 % a
     set ok
 } -result 1
 
-test integrator-4.8 {unwired zeroes every wiring node and keeps the rest} -body {
-    set bare [blest::size::unwired {node_cap_pf 0.02 wiring_pf {iin 0.15 g 0.19}}]
-    list [dict get $bare node_cap_pf] [dict get $bare wiring_pf]
-} -result {0.02 {iin 0 g 0}}
-
-test integrator-4.9 {a spec without wiring allowances fails} -body {
-    catch {blest::size::unwired {node_cap_pf 0.02}}
-} -result 1
-
 test integrator-4.11 {a margin limit just over the least corner misses, just under it does not} -body {
     set plan [dict get $sizing plan]
     set report [dict get $sizing report]
-    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
-        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
-        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
     set units [dict get $plan integ.hold units]
     set least Inf
     dict for {corner fields} $report {
         set least [expr {min($least, [dict get $fields track_margin])}]
     }
     lmap limit [list [expr {$least + 0.01}] [expr {$least - 0.01}]] {
-        blest::size::misses_margin $spec $plan $corners $report $report $passives $amplifier $units track $limit
+        blest::size::misses_margin $spec $plan $corners $report $report $passives [amplifier_of $sizing] $units \
+            track $limit $wiring
     }
 } -result {1 0}
 
-test integrator-4.12 {a loop that the model does not know fails} -body {
+test integrator-4.12 {per-corner limits: just over one corner's margin misses, in both corner orders} -body {
     set plan [dict get $sizing plan]
-    set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
-        stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
-        sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
-    catch {blest::size::misses_margin $spec $plan $corners [dict get $sizing report] [dict get $sizing report] \
-        $passives $amplifier [dict get $plan integ.hold units] outer 60}
-} -result 1
+    set report [dict get $sizing report]
+    set units [dict get $plan integ.hold units]
+    set limits [dict create]
+    dict for {corner fields} $report {
+        set vdd [dict get $corners $corner vdd]
+        set margin [dict get [blest::size::hold_figures $spec $plan $corner $vdd [dict get $fields vri] \
+            [list [dict get $fields vrg]] [dict get $fields hold] $passives [amplifier_of $sizing] $wiring a] margin]
+        dict set limits $corner [expr {$margin - 0.01}]
+    }
+    set result {}
+    foreach corner [dict keys $limits] {
+        set over [dict replace $limits $corner [expr {[dict get $limits $corner] + 0.02}]]
+        foreach order [list $corners [reversed $corners]] {
+            lappend result [blest::size::misses_margin $spec $plan $order $report $report $passives \
+                [amplifier_of $sizing] $units hold $over $wiring]
+        }
+    }
+    list [blest::size::misses_margin $spec $plan $corners $report $report $passives [amplifier_of $sizing] $units \
+        hold $limits $wiring] $result
+} -result {0 {1 1 1 1 1 1}}
 
-test integrator-4.5 {the follower sink covers the full-scale peak} -body {
+test integrator-4.13 {a loop that the model does not know fails} -body {
+    set plan [dict get $sizing plan]
+    failure {blest::size::misses_margin $spec $plan $corners [dict get $sizing report] [dict get $sizing report] \
+        $passives [amplifier_of $sizing] [dict get $plan integ.hold units] outer 60 $wiring}
+} -result {BLEST {unknown loop outer (hold or track)}}
+
+test integrator-4.14 {the follower sink covers the full-scale peak} -body {
     expr {[dict get $sizing summary quiescent] >= 256e-6}
 } -result 1
 

@@ -114,7 +114,8 @@ set passives [dict create]
 foreach corner [dict keys $corners] {
     dict set passives $corner [blest::table::passives sky130 $corner]
 }
-set sizing [blest::size::design $spec [blest::kit::get th] $corners $passives]
+set wiring [blest::size::wiring sky130]
+set sizing [blest::size::design $spec [blest::kit::get th] $corners $passives $wiring]
 
 proc reversed {dictionary} {
     set result [dict create]
@@ -152,9 +153,9 @@ test size-3.2 {hold units are the fewest from equation (3) upwards that keep the
             set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
                 stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
                 sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
-            set loops [lindex [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
+            set loops [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
                 [dict get $fields vri] [dict get $fields vrg] [expr {($units - 1) * $unit}] [dict get $fields gmf] \
-                $passives $amplifier] 2]
+                $passives $amplifier $wiring]
             if {[dict get $loops track_margin] < 60} {
                 set short 1
             }
@@ -176,31 +177,42 @@ proc worst_charge {sizing corners n_width p_width} {
     return $worst
 }
 
-test size-3.3 {the pfet width is a local minimum of the worst-corner charge} -body {
+# The neighbours are the next drawable widths (whole fingers of at most
+# 5 um on a quarter-micron grid), not always 0.25 um away.
+test size-3.3 {the pfet width is a local minimum of the worst-corner charge among drawable widths} -body {
     set plan [dict get $sizing plan]
     set n [blest::size::width $plan steer.n]
     set p [blest::size::width $plan steer.p]
+    set widths [dict keys [blest::size::switch_widths [dict get $spec switch_width_um]]]
+    set index [lsearch -real $widths $p]
+    if {$index < 0} {
+        error "the pfet of $p um is not a drawable width"
+    }
     set chosen [worst_charge $sizing $corners $n $p]
-    set narrower [worst_charge $sizing $corners $n [expr {$p - 0.25}]]
-    set wider [expr {$p + 0.25 > 40 ? Inf : [worst_charge $sizing $corners $n [expr {$p + 0.25}]]}]
+    set narrower [expr {$index == 0 ? Inf : [worst_charge $sizing $corners $n [lindex $widths $index-1]]}]
+    set wider [expr {$index == [llength $widths] - 1 ? Inf : [worst_charge $sizing $corners $n [lindex $widths $index+1]]}]
     list [expr {$chosen <= $narrower}] [expr {$chosen <= $wider}]
 } -result {1 1}
 
-test size-3.3a {a narrower nfet would cost the track margin with the sizing's hold units} -body {
+test size-3.3a {the next narrower candidate nfet would cost the track margin with the sizing's hold units} -body {
     set plan [dict get $sizing plan]
     set n [blest::size::width $plan steer.n]
     set candidates [blest::size::switch_candidates $spec $plan $corners [dict get $sizing report]]
-    set narrower [lsearch -inline -index {0 0} -real $candidates [expr {$n - 0.25}]]
+    set index [lsearch -index {0 0} -real $candidates $n]
+    set narrower [lindex $candidates [expr {$index - 1}]]
+    if {$index < 1} {
+        error "the sizing's nfet of $n um is not a candidate with a narrower one below it"
+    }
     set amplifier [dict create unit [dict get $sizing summary unit] tail [dict get $sizing summary gain_tail] \
         stage2 [dict get $sizing summary stage2] quiescent [dict get $sizing summary quiescent] \
         sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
     blest::size::misses_margin $spec [blest::size::use_switch $plan $narrower] $corners \
         [dict get $sizing report] [dict get $sizing report] $passives $amplifier \
-        [dict get $plan integ.hold units] track 60
+        [dict get $plan integ.hold units] track 60 $wiring
 } -result 1
 
 test size-3.4 {corners in the other order give the same sizing} -body {
-    set other [blest::size::design $spec [blest::kit::get th] [reversed $corners] [reversed $passives]]
+    set other [blest::size::design $spec [blest::kit::get th] [reversed $corners] [reversed $passives] $wiring]
     expr {[dict get $other plan] eq [dict get $sizing plan]}
 } -result 1
 
@@ -210,13 +222,58 @@ test size-3.5 {every corner reports its charge balance} -body {
 
 test size-3.6 {a supply limit under the predicted current stops the sizing} -body {
     set tight [dict replace $spec supply_ma 1.7]
-    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
 } -match regexp -result {^supply current 1\.\d+ mA is over 1\.700 mA at (tt|slow_cold|fast_hot)$}
 
 test size-3.7 {an overdrive bound no reference diode can meet stops the sizing} -body {
     set tight [dict replace $spec switch_overdrive_v 1.5]
-    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives}] 1
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
 } -match regexp -result {^switch overdrive -?\d\.\d+ V is under 1\.500 V at (tt|slow_cold|fast_hot)$}
+
+# KEEPING THE DRAWN SIZING
+
+proc drawn_of {sizing} {
+    return [dict get [blest::size::record sky130 $::spec [dict get $sizing plan]] devices]
+}
+
+test size-4.1 {a drawn sizing that meets everything is kept as it is} -body {
+    set kept [blest::size::design $spec [blest::kit::get th] $corners $passives $wiring {} [drawn_of $sizing]]
+    list [expr {[drawn_of $kept] eq [drawn_of $sizing]}] [dict get $kept summary tried]
+} -result {1 {{kept the drawn sizing: with the wiring of its own extraction it keeps the gain and both margins}}}
+
+test size-4.2 {a drawn Cc a micron short of the margin is searched again, to the sizing without a drawing} -body {
+    set drawn [drawn_of $sizing]
+    set side [expr {[dict get $drawn integ.comp w] - 1.0}]
+    dict set drawn integ.comp w $side
+    dict set drawn integ.comp l $side
+    set again [blest::size::design $spec [blest::kit::get th] $corners $passives $wiring {} $drawn]
+    list [expr {[drawn_of $again] eq [drawn_of $sizing]}] [lindex [dict get $again summary tried] 0]
+} -match glob -result {1 {drawn sizing searched again: the drawn sizing has * deg of hold margin in the loop model at *}}
+
+test size-4.3 {a drawn sizing without its nulling resistor is searched again, naming the role} -body {
+    set drawn [drawn_of $sizing]
+    dict unset drawn integ.null
+    lindex [dict get [blest::size::keep_drawn $spec [dict get $sizing plan] $drawn $corners {} {} $passives 0 {} \
+        $wiring {}] tried] 0
+} -result {drawn sizing searched again: the drawn sizing has no integ.null}
+
+test size-4.4 {the record of the committed wiring's layout is the drawn one, a changed copy is not} -body {
+    set wired [blest::size::wiring sky130]
+    set copy [file join [temporaryDirectory] th_pingpong-[pid].tcl]
+    blest::write_file $copy "[blest::read_file [blest::record::path sky130 th_pingpong]]# changed\n"
+    list [expr {[blest::size::drawn sky130 $spec $wired] ne ""}] [blest::size::drawn sky130 $spec $wired $copy]
+} -cleanup {
+    file delete $copy
+} -result {1 {}}
+
+test size-4.5 {a garbled record whose digest matches fails, naming the file} -body {
+    set copy [file join [temporaryDirectory] garbled-[pid].tcl]
+    blest::write_file $copy "set record {kit sky130 cell th_pingpong}\n"
+    set wired [dict replace [blest::size::wiring sky130] digest [blest::wiring::digest $copy]]
+    failure {blest::size::drawn sky130 $spec $wired $copy}
+} -cleanup {
+    file delete $copy
+} -match glob -result {BLEST {*garbled-*.tcl: record has no key devices}}
 
 test size-3.8 {the kit nokit fails} -body {
     failure {blest::size::run nokit th}

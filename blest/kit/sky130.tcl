@@ -1,3 +1,7 @@
+# The diffusion entry gives the contacted strips of the kit's MOS generator in um
+# (a 0.17 um contact, 0.06 um of diffusion round it, its centre 0.145 um from the
+# gate).  Fingers under 0.26 um are drawn at the pitch of 0.26 um ones, as
+# layout/kit/sky130.tcl asks the generator to.
 set kit {
     models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
     limits signoff/th-sky130.limits.toml
@@ -10,6 +14,8 @@ set kit {
     resistor {model sky130_fd_pr__res_high_po_1p41 width 1.41}
     capacitor {model sky130_fd_pr__cap_mim_m3_1}
     logic {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+    diffusion {end 0.29 inner 0.29 stretch 0.26}
+    wiring extracted
 
     th {
         bias.ref           {device nfet_01v8     w 2.5 l 1   nf 1}
@@ -35,6 +41,7 @@ set kit {
         integ.sinkref      {device nfet_01v8     w 5   l 1   nf 1}
         integ.boost        {device nfet_01v8     w 5   l 0.5 nf 4}
         integ.comp         {capacitor 1 w sized l sized units 1}
+        integ.null         {resistor 1}
         integ.hold         {capacitor 1 w 10 l 10}
         steer.n            {device nfet_01v8_lvt w 5   l 0.15 nf 2}
         steer.p            {device pfet_01v8_lvt w sized l 0.35 nf sized}

@@ -8,7 +8,7 @@ set table {
     temp           27
     vdd            1
     width          5
-    units          {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um}
+    units          {vgs V vds V vsb V gm_id 1/V id_w A/um ft Hz gds_id 1/V vth V cgg_w F/um cov_w F/um cgb_w F/um cj_a F/um2}
     lengths        {0.5 1}
     vds            {0.1 0.9}
     vsb            {0 0.6}
@@ -22,6 +22,8 @@ set table {
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {0.5 0.1 0.6} {
             gm_id             {26 16 6}
@@ -31,6 +33,8 @@ set table {
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {0.5 0.9 0} {
             gm_id             {27 17 7}
@@ -40,6 +44,8 @@ set table {
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {0.5 0.9 0.6} {
             gm_id             {28 18 8}
@@ -49,6 +55,8 @@ set table {
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {1 0.1 0} {
             gm_id             {35 25 15}
@@ -58,6 +66,8 @@ set table {
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {1 0.1 0.6} {
             gm_id             {36 26 16}
@@ -67,6 +77,8 @@ set table {
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {1 0.9 0} {
             gm_id             {37 27 17}
@@ -76,6 +88,8 @@ set table {
             vth               {0.5 0.5 0.5}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
         {1 0.9 0.6} {
             gm_id             {38 28 18}
@@ -85,6 +99,8 @@ set table {
             vth               {0.7 0.7 0.7}
             cgg_w             {1e-15 1.5e-15 2e-15}
             cov_w             {3e-16 3e-16 3e-16}
+            cgb_w           {2e-16 2e-16 2e-16}
+            cj_a             {1.5e-15 1.5e-15 1.5e-15}
         }
     }
 }

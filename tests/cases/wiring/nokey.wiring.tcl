@@ -1,0 +1,11 @@
+# Hand-made wiring record without its resistance.
+set wiring {
+    kit        sky130
+    cell       th_pingpong
+    source     extraction
+    digest     0000000000000000000000000000000000000000000000000000000000000000
+    totals {
+        ga                         200
+    }
+    couplings {}
+}
