@@ -203,6 +203,91 @@ margin (at least 58 deg), bandwidth (115.6 MHz lowest, at ff with high R and C),
 supply current (1.849 mA), offset without mismatch (0.04 mV) and droop (0.04 LSB),
 all on the candidate schematic.
 
+Review of the post-layout repairs
+---------------------------------
+
+One reviewer read the plan and the four repair issues before they were filed; each
+finding changed the issue text. The rows that issue 14 (the hold loop) had to cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - With a resistor across C for the DC point, the held ``vh`` sits at ``vri``
+       whatever the input, so a hold bench at 0, 128 and 256 uA measures the held
+       channel at one level only.
+     - serious
+     - A DC source in series with that resistor sets the held level to the tracked
+       ``vh`` at 0, 128 and 256 uA; the figure is the worst of six runs.
+     - The ``hold_margin`` row; ``tests/hold.test`` (a stand-in whose margin depends on
+       the level, hold-6.1; a held level just inside and just outside 1 mV of the tracked
+       one, hold-3.7).
+   * - R13
+     - A sizer that needs an extraction cannot size a new kit; a record from an earlier
+       layout passes; RC piece names change between extractions.
+     - serious
+     - The wiring record holds rounded net totals, net-pair couplings and pin-to-pin
+       resistances with the SHA-256 digest of the sizing record it came from; a kit
+       without an extraction starts from its allowance file; ``make wiring`` runs at most
+       three rounds and records them; ``make check-wiring`` fails on a stale digest.
+     - ``make check-wiring`` in CI; ``tests/wiring.test`` (wiring-4.4, another
+       extraction with other piece names gives the same record; wiring-5.4 and 6.8, a
+       stale digest fails; 6.6, the allowance only before extraction).
+
+Findings of issue 14 (the hold loop after extraction):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The extracted hold loop had 34.8, 47.3 and 30.5 deg at tt, slow_cold and
+       fast_hot against 67.1 to 71.5 on the schematic; junctions (5.1 deg), wiring with
+       its couplings (16.9), the ``d`` and ``s`` nodes (6.5) and the ``vh`` wire
+       resistance (4.6) made the loss at tt.
+     - serious
+     - Junctions on every device card, the wiring record, the loop model with all four,
+       the nulling resistor, and the sizer's simulated hold margin on the wired
+       schematic (The integrator amplifier, The hold loop after extraction).
+     - The ``hold_margin`` row after RC extraction (at least 60 deg at every corner);
+       the sizer's simulated figure came within 1 deg of the extracted bench for four
+       sizings (0.6 deg for the committed one).
+   * - H2
+     - The full-scale step kept a limit cycle whose figure moved with the extraction's
+       node numbering.
+     - serious
+     - Not fixed. The ringing that remains at 64.7 deg of hold margin is a gain margin
+       of about 3 dB near 590 MHz (the zero of the nulling resistor and Cc). The sizer
+       and the bench now print the gain margin; three sizings with more of it removed
+       the ringing but broke the bandwidth or the phase-margin row, so the committed
+       sizing keeps 2.4 dB in the model and the settling row stays open.
+     - The settling row in ``signoff/pending``; the attempts table of The hold loop
+       after extraction.
+   * - H3
+     - Gmf was 16 to 22 % low after extraction, partly through 90.5 and 82.1 ohm between
+       the degeneration resistor and the pair sources.
+     - serious
+     - The sizer shortens the resistor by the recorded wiring resistance (99 ohm in
+       all), and the predicted Gmf counts it.
+     - The sizing report's ``Rs`` line; the bandwidth row.
+   * - H4
+     - The loop model left 16 to 17 deg between itself and the extracted bench.
+     - serious
+     - The model reads 0 to 7 deg high; the sizer's figure is the simulation on the
+       wired schematic, which is within 1 deg.
+     - The sizer-against-bench table of The hold loop after extraction.
+
 Found while building
 --------------------
 

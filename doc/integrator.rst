@@ -502,6 +502,146 @@ Settling fell to 0.64, 1.15 and 2.03 LSB, but the bandwidth row broke (114.7, 97
 same hold units needs more track-loop margin from elsewhere, which is the next thing
 to look at.
 
+The hold loop after extraction
+-----------------------------
+
+Issue 14 found the extracted hold loop (the integrator closed on its own hold capacitor,
+broken at the pair gate) 32 deg short of the schematic at tt, and split the loss by
+adding parasitics to a schematic copy: junctions 5.1 deg, wiring on ``vh``, ``g``,
+``o1`` and ``o2`` with couplings kept as couplings 16.9 deg, wiring on the mirror diode
+``d`` and the tail node ``s`` 6.5 deg, and the wire resistance of ``vh`` 4.6 deg. What was
+built for each part:
+
+- Junctions: every MOS card of the netlist carries ``ad``, ``as``, ``pd`` and ``ps``
+  from the strips that the kit's generator draws for the pieces of the layout
+  (``blest::floorplan::junctions``). Per signal net they equal Magic's extraction.
+- Wiring: ``make wiring KIT=sky130`` writes ``design/sky130/th_pingpong.wiring.tcl``
+  from the RC extraction: totals, couplings between named nets (``d`` and ``s`` among
+  them), the ``vh`` resistance from the follower to the hold plates, the Miller
+  capacitor, the switch taps and the sink, the ``g`` resistance from the hold plates to
+  the pair, and the degeneration resistor's ends to the pair sources.
+- Loop model: a nodal network of one integrator (``blest/model.tcl``, solved by
+  ``blest/network.tcl``) with the gate capacitances and junctions from the tables, the
+  recorded wiring and the ``vh`` resistance, broken at the pair gate by double
+  injection as the bench is. ``tests/network.test`` checks the solver and the double
+  injection against ngspice on the same loop.
+- Compensation: a res_high_po_1p41 nulling resistor in series with Cc; the sizer
+  chooses its length, the split of 140 uA between the input tail and the second stage,
+  and Cc, then simulates the hold bench on the schematic with the wiring record as
+  lumped elements and sizes again until that simulation keeps 64 deg
+  (``hold_design_deg``) at every corner.
+- The hold-loop bench (``bin/blest hold sky130``, row ``hold_margin``) with the held
+  level set at the bottom, middle and top of the range (review R12).
+
+Sizer against the bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizer's hold margin is the simulated one of its report (the hold bench on the wired
+schematic); the loop model alone is printed beside it. Against the hold bench on the
+extracted netlist of the same sizing (``signoff run signoff/th-sky130.toml``, the runs
+named below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - corner
+     - sizer (simulated)
+     - loop model
+     - extracted bench
+   * - A (committed)
+     - tt / slow_cold / fast_hot
+     - 74.0 / 82.1 / 64.1 deg
+     - 78.4 / 82.3 / 71.7 deg
+     - 73.9 / 82.3 / 64.7 deg
+   * - B
+     - tt / slow_cold / fast_hot
+     - 71.5 / 76.3 / 65.5 deg
+     - 75.1 / 78.8 / 71.4 deg
+     - 72.3 / 77.1 / 66.0 deg
+   * - C
+     - tt / slow_cold / fast_hot
+     - 77.2 / 84.0 / 68.4 deg
+     - 80.5 / 87.0 / 74.4 deg
+     - 77.8 / 84.5 / 68.9 deg
+   * - D
+     - tt / slow_cold / fast_hot
+     - 75.2 / 82.7 / 65.9 deg
+     - 79.8 / 86.4 / 73.1 deg
+     - 75.0 / 82.7 / 65.8 deg
+
+The simulated figure is within 1 deg of the extraction in every case (0.6 deg at most
+for the committed sizing); the loop model alone reads 0 to 7 deg high, most at
+fast_hot.
+
+The gain margin
+~~~~~~~~~~~~~~~
+
+Sizing A kept 64.7 deg of hold margin after extraction, and still the 0 to 256 uA step
+left ``vh`` ringing with a period of 1.7 ns (about 590 MHz) through the track phase and
+into hold: 62 mV peak to peak at the end of the track phase at tt, still 11 mV at the
+end of the run. The extracted loop gain of channel A at tt (hold bench, 128 uA) falls
+through 1 at 302 MHz with 74 deg, but stays between 0.89 and 0.90 from 400 to 525 MHz and
+is 0.69 where the phase reaches -180 deg: 3.2 dB of gain margin. The nulling resistor
+puts the zero of Rz Cc (1.08 kohm, 0.25 pF: 590 MHz) there, and past it the loop gain
+is flat near gm1 Rz. The schematic with the wiring record as lumped elements shows the
+same curve (0.74 at -173 deg) and the same ringing, in 23 s instead of 13 minutes on
+one thread, so the sizing attempts below were screened on it first.
+
+The sizer and the hold bench now report the gain margin. Four sizings were signed off
+(``signoff run signoff/th-sky130.toml``, 8 cores, each on the working tree of this issue
+with that sizing, its layout and its own wiring record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - tail, null, Cc, hold units
+     - model gain margin (least corner)
+     - bandwidth (tt / slow_cold / fast_hot)
+     - settling
+   * - A: no gain-margin bound (committed)
+     - 75 uA, 3.5 um, 11 um, 11
+     - 2.4 dB
+     - 131.8 / 113.7 / 135.3 MHz
+     - 8.90 / 4.20 / 2.79 LSB
+   * - B: at least 6 dB
+     - 62 uA, 0.5 um, 11.5 um, 13
+     - 10.7 dB
+     - 120.2 / 105.2 / 121.3 MHz
+     - 1.29 / 0.94 / 1.42 LSB
+   * - C: at least 5 dB
+     - 75 uA, 2.5 um, 11.5 um, 12
+     - 5.5 dB
+     - 116.0 / 99.4 / 116.3 MHz
+     - 1.68 / 0.87 / 2.04 LSB
+   * - D: at least 2 dB
+     - 62 uA, 3.5 um, 10.5 um, 11
+     - 4.3 dB
+     - 138.1 / 119.3 / 141.9 MHz
+     - 1.81 / 2.25 / 2.36 LSB
+
+B, C and D remove the sustained ringing (B settles within 1.5 LSB at every corner,
+D within 2.4), but each costs a row: B and C the bandwidth at slow_cold, because a
+larger Cc slows the inner loop and the track loop then needs more hold units for its
+60 deg; D the track loop's phase margin at fast_hot (58.9 deg after extraction, 60.0 in
+the loop model). A fifth search with 62 deg of track margin in the model came back to
+13 hold units and 106 MHz in the model at slow_cold and was not signed off. B's 0.5 um
+nulling resistor also failed Magic's xhrpoly width rule (poly.1a), so the shortest body
+the sizer tries is now 1.0 um.
+
+The committed sizing is A, the only one of the four that meets every row but settling.
+Its bandwidth at slow_cold, 113.7 MHz, is 3 % over the row and short of the 121 MHz (10 %
+over) that issue 14 asked for: eleven hold units are the fewest that keep the track
+loop's 60 deg at fast_hot (60.07 deg after extraction), and every sizing with a larger
+Cc lost bandwidth.
+The sizer keeps it because its gain-margin bound, ``hold_gain_margin_db`` in the spec,
+is 2 dB, just under A's 2.4 dB in the loop model: that bound was set to keep A, not
+from a requirement, and the settling row stays in ``signoff/pending`` with this
+cause. With 140 uA for each integrator no sizing of this search has both the gain
+margin and the bandwidth and phase-margin rows; more second-stage current (the supply
+row has about 70 uA left at fast_hot) or a faster inner loop is the next thing to try.
+
 Runs
 ----
 
@@ -519,5 +659,12 @@ badf8b1 adds the ``sch_MHz`` column to the sizing report.
 - With the compact floorplan: ``signoff run signoff/th-sky130.toml`` at 880cc98 and, for the
   hold-margin attempt, in a scratch copy with ``hold_margin_deg 60``; the hold-loop probes ran
   with ngspice on copies of the schematic netlist and of the run's extracted netlist.
+- The hold loop after extraction: ``make wiring KIT=sky130`` then ``signoff run
+  signoff/th-sky130.toml`` on the working tree of issue 14 for each sizing of the
+  tables (A to C are not committed; their spec values are in the table), and
+  ``signoff run`` again in CI's clean clone for the committed sizing A (its layout is
+  the one of the first run, rebuilt from the same record). The ringing and
+  the loop-gain curve come from copies of those runs' step decks and hold-bench results,
+  and from the same step deck on the wired schematic (``build/sky130/size/wired.spice``).
 - The probes are not in CI. The two earlier sizings of the attempts table were
   signed off on commits before 477927a and are not repeated here.

@@ -122,3 +122,14 @@ at the same time. The pedestal bench (three transients of 121 ns per corner) is 
 that run. The extracted netlist is smaller than before (the floorplan has no trunk
 bundle), and the step bench no longer spends its time in a large oscillation, so the
 whole run is shorter than the recorded one above even with the new bench.
+
+With the hold bench
+-------------------
+
+Issue 14 added the hold bench (six ac runs a corner on the extracted netlist) and the
+pedestal bench was already in. The four sign-off runs of that issue on 8 cores took
+532 to 569 s for the spec group and 51 to 61 core-minutes in all (``time signoff run
+signoff/th-sky130.toml`` on the working tree of the issue); the step bench alone is
+about 13 minutes of one thread a corner. CI's 2-core figure is printed by ``make
+signoff`` and given in the closing note of issue 14.
+

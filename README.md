@@ -22,7 +22,7 @@ The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `
 Blocks of the SKY130 cell:
 
 - Gmf: pfet_01v8_lvt pair with split tails and a res_high_po_1p41 degeneration resistor, nfet_01v8_lvt mirror load.
-- Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink. Each integrator biases its own sink from a 10 uA leg into a low-density nfet_01v8 diode, so the sink saturates near 0.1 V. A MIM Miller capacitor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
+- Integrators: two-stage Miller amplifiers. A pfet_01v8_lvt pair against `vri` with an nfet_01v8_lvt mirror load drives an nfet common-source stage with a pfet current-source load, which drives an nfet_01v8_lvt source follower with a constant 280 uA sink. Each integrator biases its own sink from a 10 uA leg into a low-density nfet_01v8 diode, so the sink saturates near 0.1 V. A MIM Miller capacitor in series with a res_high_po_1p41 nulling resistor runs from the follower output back to the first-stage output, and the MIM hold capacitor from the follower output back to the gain-stage input. A regular-threshold nfet on the first-stage output adds sink current only in large steps.
 - Bias: every branch and the 128 uA pedestal sink mirror `iref`. The references `vri` (virtual ground) and `vrg` (Gmf reference) come from diode-connected nfet_01v8_lvt devices on mirrored currents.
 - Steering, feedback-select and output-select pass gates, and a NOR-based non-overlapping clock generator. The steering switch's nfet and pfet widths are the sizer's, for the smallest worst-corner charge on the integrator input (see The hold switch in doc/).
 
@@ -33,23 +33,31 @@ The layout puts the hold capacitor array under five device rows that fill its wi
 The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen`, `make`, and `signoff`, the sign-off command of this machine. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 
     make          # sweeps the devices, sizes, writes the netlist and benches, draws the layout
-    make check    # the tests, the build above, signoff run on every configuration, the pending list
+    make check    # the build above, the wiring record's digest, the tests, signoff run on every configuration, the pending list
+    make wiring KIT=sky130   # sizes, draws and extracts until the sizing settles, and rewrites the wiring record
 
 `make check` is what CI runs (`.ci/run`). Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN at best.
 
 ## Flow
 
-    spec/th.tcl + blest/kit/sky130.tcl
+    spec/th.tcl + blest/kit/sky130.tcl + design/sky130/th_pingpong.wiring.tcl
       -> bin/blest sweep sky130        device tables in build/sky130/tables
       -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
       -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
-      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal}.sp
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal,hold}.sp
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
+    make wiring KIT=sky130: size, netlist, layout, signoff extract, bin/blest wiring, size again (at most 3 rounds)
+
+The sizer reads the wiring record `design/sky130/th_pingpong.wiring.tcl`, written by `make wiring KIT=sky130` (`bin/blest rewire sky130`) from the RC extraction that `signoff extract` makes of the drawn layout: per-net capacitance to ground, the couplings between named nets and the resistance between named pins (the follower to the hold capacitor, the Miller capacitor, the switch taps and the sink; the hold capacitor plates to the pair gate; the degeneration resistor to the pair sources), rounded to 1 fF and 1 ohm, with the SHA-256 digest of the sizing record whose layout it read. `make wiring` sizes, draws, extracts and sizes again, at most three rounds, until the sizing record no longer changes, and records the rounds in the file; a drawn sizing that still meets every margin with the wiring of its own extraction is kept. `make check-wiring` (part of `make check`) fails when the record's digest is not that of the sizing record that `make size` has just written. A kit with no extraction yet starts from its allowance file (`th_pingpong.allowance.tcl`, estimates).
+
+The sizer's loop model is a small-signal network of each integrator with its junctions, gate capacitances, the recorded wiring (couplings kept as couplings) and the `vh` wire resistance, broken by double injection as the benches are. It chooses the split of the integrator current between the input tail and the second stage, the nulling resistor and Cc for at least 60 deg of hold margin and 6 dB of hold gain margin in the model at every corner, then simulates the hold loop (the hold bench below) on the schematic with the recorded wiring as lumped elements, and sizes again until that simulation keeps 64 deg. The degeneration resistor is shortened by the recorded wiring to the pair sources.
 
 The sizing record, the netlist, the report and the benches are generated and committed. The sizing report gives, per corner, the headroom stack, the integrator's gain and own poles, both loops' crossover and margin, the predicted Gmf and track bandwidth (with and without the wiring of the last extraction), the supply current and the switch charge. Each names the command that wrote it in its first line.
 
 The loop bench is a command bench: signoff runs `bin/blest loop sky130` at every corner, which cuts the extracted (or schematic) netlist at the Gmf gate, inserts a series AC source there, and prints the integrator gain (`gain_db`) and the track-loop phase margin (`phase_margin_deg`). The sign-off configuration extracts the block with wire resistance (`parasitics = "rc"`).
+
+The hold bench, `bin/blest hold sky130`, is a command bench too. It breaks each channel's hold loop (the integrator closed on its own hold capacitor) at its integrator pair gate by double injection: the pair gates move to a new node, a series voltage source joins it to `g` and a current source drives it, and T = (Tv Ti - 1) / (Tv + Ti + 2). The clock is static, so one channel holds. A 1 Gohm resistor across each hold capacitor, in series with a DC source, sets the held channel's level to the tracked `vh` at 0, 128 and 256 uA, so the held channel is measured at the bottom, middle and top of its range. It prints `margin_deg` and `crossover_mhz`, the worst of the six runs, and each run's gain margin.
 
 The pedestal bench, `bin/blest pedestal sky130`, is a command bench too. It runs one transient with the clock running at each input level (0, 128 and 256 uA) and reads each channel's follower output where its track-to-hold edge of the second clock period starts and again 20 ns later. The held minus the tracked value, in the channel's own LSB (its tracked range from 0 to 256 uA over 256), is the pedestal.
 
