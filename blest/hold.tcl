@@ -347,19 +347,7 @@ proc blest::hold::reaches_gate {cards subcircuits name index {depth 0}} {
 
 proc blest::hold::read_values {path} {
     variable names
-    set values [blest::spice::values [blest::read_file $path]]
-    set found [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            blest::fail "$path has no value $name"
-        }
-        set value [dict get $values $name]
-        if {abs($value) == Inf} {
-            blest::fail "$path: $name is $value, not a finite number"
-        }
-        dict set found $name $value
-    }
-    return $found
+    return [blest::spice::named_values [blest::read_file $path] $path $names]
 }
 
 proc blest::hold::check_level {values} {

@@ -62,12 +62,13 @@ proc blest::size::wire_elements {wiring channel nodes} {
     return $elements
 }
 
+# A recorded resistance; a record that lacks it fails.  The schematic's
+# model (bare_wiring, which names no source) has none anywhere.
 proc blest::size::wire_resistance {wiring net from to} {
-    set key [list $net $from $to]
-    if {![dict exists $wiring resistance $key]} {
+    if {![dict exists $wiring source]} {
         return 0.0
     }
-    return [dict get $wiring resistance $key]
+    return [blest::wiring::ohms $wiring $net $from $to]
 }
 
 # Gate-source, gate-drain and gate-bulk capacitance of a role at its bias:
@@ -413,17 +414,18 @@ proc blest::size::held_levels {spec vrg gmf} {
 # held levels given, with the least gain margin over them.
 proc blest::size::hold_figures {spec plan corner vdd vri levels hold passives amplifier wiring channel} {
     set least {}
+    set lowest Inf
     foreach vh $levels {
         set values [devices $plan $corner $vdd $vri $vh $amplifier]
         set elements [integrator_network $spec $plan $corner $vdd $vri $values $passives $hold $wiring $channel hold]
         set figures [loop_margin [list blest::size::hold_gain $elements]]
         dict set figures level $vh
-        set lowest [expr {$least eq "" ? Inf : min([dict get $least gain_margin], [dict get $figures gain_margin])}]
+        set lowest [expr {min($lowest, [dict get $figures gain_margin])}]
         if {$least eq "" || [dict get $figures margin] < [dict get $least margin]} {
             set least $figures
         }
-        dict set least gain_margin [expr {min($lowest, [dict get $least gain_margin])}]
     }
+    dict set least gain_margin $lowest
     return $least
 }
 

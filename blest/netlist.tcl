@@ -58,8 +58,7 @@ proc blest::netlist::gmf {record {wiring {}}} {
     } else {
         lappend lines [resistor $record xrdeg gmf.rdeg r1 r2 vss]
         foreach side {1 2} {
-            set key [list xgmf_s$side rdeg pair]
-            set ohms [expr {[dict exists $wiring resistance $key] ? [dict get $wiring resistance $key] : 0}]
+            set ohms [blest::wiring::ohms $wiring xgmf_s$side rdeg pair]
             lappend lines "rw$side s$side r$side [blest::format_number [expr {max($ohms, 0.001)}]]"
         }
     }
@@ -168,8 +167,7 @@ proc blest::netlist::integrator_wiring {wiring channel} {
     set net vh_$channel
     foreach {name from to node} [list rwgh g$channel {hold pair} gh rwvc $net {follower hold} vc \
             rwvk $net {follower comp} vk rwvt $net {follower taps} vh rwvs $net {follower sink} vs] {
-        set key [list $from {*}$to]
-        set ohms [expr {[dict exists $wiring resistance $key] ? [dict get $wiring resistance $key] : 0}]
+        set ohms [blest::wiring::ohms $wiring $from {*}$to]
         set start [expr {$name eq "rwgh" ? "g" : "vf"}]
         lappend lines "$name $start $node [blest::format_number [expr {max($ohms, 0.001)}]]"
     }

@@ -214,9 +214,8 @@ proc blest::network::frequencies {start stop per_decade} {
 # The loop is broken between node x, the side that the loop drives, and
 # node y, the gate side.  A voltage source from x to y (ac 1) gives
 # Tv = -v(x)/v(y); a current of 1 into y gives Ti = i_x/i_y, with i_x the
-# current through the source into x.  T = (Tv Ti - 1) / (Tv + Ti + 2), taken
-# as (Tv - 1/Ti) / (1 + (Tv + 2) / Ti) so that a gate side that draws no
-# current (Ti infinite) gives T = Tv.
+# current through the source into x.  T = (Tv Ti - 1) / (Tv + Ti + 2), as
+# blest::hold::double_injection takes it from the bench's results.
 proc blest::network::break_gain {elements x y frequencies} {
     set index [nodes $elements]
     foreach node [list $x $y] {
@@ -239,31 +238,20 @@ proc blest::network::break_gain {elements x y frequencies} {
     set current [lrepeat $size 0.0]
     lset current $iy 1.0
 
-    set gains {}
+    set columns [dict create xr {} xi {} yr {} yi {} jr {} ji {}]
     foreach frequency $frequencies {
         set w [expr {2 * acos(-1) * $frequency}]
         lassign [solve $conductance $capacitance $size $w [list $voltage $current]] first second
         lassign [lindex $first $ix] xr xi
         lassign [lindex $first $iy] yr yi
-        set norm [expr {$yr * $yr + $yi * $yi}]
-        set tvr [expr {-($xr * $yr + $xi * $yi) / $norm}]
-        set tvi [expr {-($xi * $yr - $xr * $yi) / $norm}]
         lassign [lindex $second $nodes] jr ji
-        set norm [expr {$jr * $jr + $ji * $ji}]
-        if {$norm == 0} {
-            blest::fail "no current flows into node $x at $frequency Hz under current injection"
+        foreach key {xr xi yr yi jr ji} {
+            dict lappend columns $key [set $key]
         }
-        # r = 1 / Ti = (1 - j) / j
-        set rr [expr {((1.0 - $jr) * $jr + (-$ji) * $ji) / $norm}]
-        set ri [expr {((-$ji) * $jr - (1.0 - $jr) * $ji) / $norm}]
-        set nr [expr {$tvr - $rr}]
-        set ni [expr {$tvi - $ri}]
-        set dr [expr {1.0 + ($tvr + 2.0) * $rr - $tvi * $ri}]
-        set di [expr {($tvr + 2.0) * $ri + $tvi * $rr}]
-        set norm [expr {$dr * $dr + $di * $di}]
-        lappend gains [list [expr {($nr * $dr + $ni * $di) / $norm}] [expr {($ni * $dr - $nr * $di) / $norm}]]
     }
-    return $gains
+    # the bench's own quotient, so the model and the bench break alike
+    lassign [blest::hold::double_injection $frequencies {*}[dict values $columns]] -> reals imaginaries
+    return [lmap real $reals imaginary $imaginaries {list $real $imaginary}]
 }
 
 # Node voltages for a unit current into one node, at each frequency.

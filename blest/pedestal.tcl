@@ -68,19 +68,7 @@ proc blest::pedestal::read_run {folder} {
             blest::fail "$path: [string trim $line]"
         }
     }
-    set values [blest::spice::values $log]
-    set found [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            blest::fail "$path has no value $name"
-        }
-        set value [dict get $values $name]
-        if {abs($value) == Inf} {
-            blest::fail "$path: $name is $value, not a finite number"
-        }
-        dict set found $name $value
-    }
-    return $found
+    return [blest::spice::named_values $log $path $names]
 }
 
 # FIGURES

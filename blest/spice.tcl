@@ -190,3 +190,21 @@ proc blest::spice::values {log} {
     }
     return $values
 }
+
+# The named values of a log, each a finite number; a missing one fails,
+# naming the file at path.
+proc blest::spice::named_values {log path names} {
+    set values [values $log]
+    set found [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            blest::fail "$path has no value $name"
+        }
+        set value [dict get $values $name]
+        if {abs($value) == Inf} {
+            blest::fail "$path: $name is $value, not a finite number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}

@@ -587,21 +587,6 @@ proc blest::wiring::check {kit record_path wiring_path {extracted 1}} {
 
 # FIGURES
 
-proc blest::wiring::total {wiring net} {
-    if {![dict exists $wiring totals $net]} {
-        blest::fail "wiring record has no total for net $net"
-    }
-    return [dict get $wiring totals $net]
-}
-
-proc blest::wiring::coupling {wiring first second} {
-    set pair [lsort [list $first $second]]
-    if {![dict exists $wiring couplings $pair]} {
-        return 0
-    }
-    return [dict get $wiring couplings $pair]
-}
-
 proc blest::wiring::ohms {wiring net from to} {
     set entry [list $net $from $to]
     if {![dict exists $wiring resistance $entry]} {

@@ -132,10 +132,12 @@ test integrator-3.2 {channel B reads its own nets and none of channel A} -body {
     blest::size::wire_elements $record b {x vc}
 } -result {{c x 0 1.7e-13}}
 
-test integrator-3.3 {a recorded resistance is read, a missing one is none} -body {
-    set wired {totals {} couplings {} resistance {{vh_a follower hold} 75}}
-    list [blest::size::wire_resistance $wired vh_a follower hold] [blest::size::wire_resistance $wired vh_b follower hold]
-} -result {75 0.0}
+test integrator-3.3 {a recorded resistance is read, a missing one fails, the schematic has none} -body {
+    set wired {source extraction totals {} couplings {} resistance {{vh_a follower hold} 75}}
+    list [blest::size::wire_resistance $wired vh_a follower hold] \
+        [failure {blest::size::wire_resistance $wired vh_b follower hold}] \
+        [blest::size::wire_resistance [blest::size::bare_wiring] vh_a follower hold]
+} -result {75 {BLEST {wiring record has no resistance vh_b follower hold}} 0.0}
 
 test integrator-3.4 {no wiring at all is empty} -body {
     blest::size::wire_elements [blest::size::bare_wiring] a {x vc}

@@ -65,12 +65,17 @@ test netlist-1.6 {every device card carries its junctions} -body {
 set wiring {
     totals {vh_a 300 ga 150 gb 170 iin 140}
     couplings {{ga vh_a} 100 {gb vh_a} 20 {ga iin} 10}
-    resistance {{vh_a follower hold} 75}
+    resistance {{vh_a follower hold} 75 {vh_a follower comp} 40 {vh_a follower taps} 50
+        {vh_a follower sink} 0 {ga hold pair} 210}
 }
 
 test netlist-2.1 {channel A: its resistances, ground parts less couplings, its own couplings} -body {
     blest::netlist::integrator_wiring $wiring a
-} -result {{rwgh g gh 0.001} {rwvc vf vc 75} {rwvk vf vk 0.001} {rwvt vf vh 0.001} {rwvs vf vs 0.001} {cwg1 vc vss 180f} {cwg2 gh vss 40f} {cwc3 gh vc 100f}}
+} -result {{rwgh g gh 210} {rwvc vf vc 75} {rwvk vf vk 40} {rwvt vf vh 50} {rwvs vf vs 0.001} {cwg1 vc vss 180f} {cwg2 gh vss 40f} {cwc3 gh vc 100f}}
+
+test netlist-2.1a {a record without one of the channel's resistances fails, naming it} -body {
+    failure {blest::netlist::integrator_wiring [dict replace $wiring resistance {{vh_a follower hold} 75}] a}
+} -result {BLEST {wiring record has no resistance ga hold pair}}
 
 test netlist-2.2 {the top takes shared nets and the couplings across channels or to shared nets} -body {
     blest::netlist::top_wiring $wiring
@@ -81,7 +86,7 @@ test netlist-2.3 {a net whose couplings exceed its total gets none to ground} -b
 } -result 0.0
 
 test netlist-2.4 {a record without totals fails} -body {
-    lindex [failure {blest::netlist::integrator_wiring {couplings {} resistance {}} a}] 0
+    lindex [failure {blest::netlist::integrator_wiring [dict remove $wiring totals] a}] 0
 } -result {TCL LOOKUP DICT totals}
 
 # WIRING ROUNDS

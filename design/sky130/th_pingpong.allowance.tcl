@@ -20,8 +20,16 @@ set wiring {
     }
     resistance {
         {vh_a follower hold}       75
+        {vh_a follower comp}       50
+        {vh_a follower taps}       50
+        {vh_a follower sink}       50
         {vh_b follower hold}       75
+        {vh_b follower comp}       50
+        {vh_b follower taps}       50
+        {vh_b follower sink}       50
         {xgmf_s1 rdeg pair}        50
         {xgmf_s2 rdeg pair}        50
+        {ga hold pair}             210
+        {gb hold pair}             210
     }
 }
