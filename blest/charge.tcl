@@ -56,12 +56,25 @@ proc blest::charge::compare {corner predicted simulated} {
     return $ratio
 }
 
-proc blest::charge::run {kit} {
+# The sizing's switch, or another one given as a candidate of the sizer
+# ({nfet total finger fingers} {pfet total finger fingers}) in the sizing's
+# plan, with the charge the sizer's model predicts for it.
+proc blest::charge::run {kit {switch {}}} {
     set sizing [blest::size::sizing $kit th]
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
-    set record [blest::size::record $kit $spec [dict get $sizing plan]]
+    set plan [dict get $sizing plan]
     set corners [blest::kit::get corners]
     set folder [file join $blest::table::build $kit charge]
+    if {$switch ne ""} {
+        set plan [blest::size::use_switch $plan $switch]
+        set folder [file join $blest::table::build $kit charge-other]
+        dict for {corner fields} [dict get $sizing report] {
+            set terms [blest::size::switch_terms $plan $corner [dict get $corners $corner vdd] [dict get $fields vri]]
+            dict set sizing report $corner charge [blest::size::switch_charge $terms \
+                [blest::size::width $plan steer.n] [blest::size::width $plan steer.p]]
+        }
+    }
+    set record [blest::size::record $kit $spec $plan]
 
     set jobs {}
     dict for {corner fields} [dict get $sizing report] {

@@ -3,6 +3,7 @@ namespace eval blest::size {
     variable coarse_stop 6e9
     variable coarse_decade 5      ;# points a decade, refined at the crossover
     variable comp_sides {6.0 30.0}                ;# um, square Miller capacitor
+    variable comp_step 0.25                       ;# um, grid of its side
     variable null_lengths {1.0 1.5 2.5 3.5}   ;# um, nulling resistor bodies (0.5 um fails the xhrpoly width rule poly.1a in Magic)
 }
 
@@ -536,9 +537,10 @@ proc blest::size::misses_margin {spec plan corners windows predicted passives am
 }
 
 # Hold units: equation (3) gives the fewest for the design bandwidth, and
-# units are added while the track loop misses its margin at any corner.
+# units are added while the track loop misses its design margin
+# (track_design_deg, a little over the phase-margin row) at any corner.
 proc blest::size::margin_units {spec plan corners windows predicted passives amplifier units wiring} {
-    set limit [dict get $spec phase_margin_deg]
+    set limit [dict get $spec track_design_deg]
     for {set count $units} {$count < $units + 8} {incr count} {
         if {![misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $count track $limit $wiring]} {
             return $count
@@ -547,15 +549,16 @@ proc blest::size::margin_units {spec plan corners windows predicted passives amp
     return $count
 }
 
-# The smallest square Miller capacitor on a 0.5 um grid that keeps the hold
+# The smallest square Miller capacitor on the comp_step grid that keeps the hold
 # margin at every corner, or {} when none up to the largest does.  The margin
 # grows with Cc, so a bisection finds it.
 proc blest::size::least_comp {spec plan corners windows predicted passives amplifier units wiring limit} {
     variable comp_sides
+    variable comp_step
     lassign $comp_sides smallest largest
     set low 0
-    set high [expr {int(round(($largest - $smallest) / 0.5))}]
-    set side [expr {$smallest + 0.5 * $high}]
+    set high [expr {int(round(($largest - $smallest) / $comp_step))}]
+    set side [expr {$smallest + $comp_step * $high}]
     dict set plan integ.comp w $side
     dict set plan integ.comp l $side
     if {[misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $units hold $limit $wiring]} {
@@ -563,7 +566,7 @@ proc blest::size::least_comp {spec plan corners windows predicted passives ampli
     }
     while {$low < $high} {
         set middle [expr {($low + $high) / 2}]
-        set side [expr {$smallest + 0.5 * $middle}]
+        set side [expr {$smallest + $comp_step * $middle}]
         dict set plan integ.comp w $side
         dict set plan integ.comp l $side
         if {[misses_margin $spec $plan $corners $windows $predicted $passives $amplifier $units hold $limit $wiring]} {
@@ -572,7 +575,7 @@ proc blest::size::least_comp {spec plan corners windows predicted passives ampli
             set high $middle
         }
     }
-    return [expr {$smallest + 0.5 * $low}]
+    return [expr {$smallest + $comp_step * $low}]
 }
 
 # Split of the integrator current between the input tail and the second
@@ -627,7 +630,8 @@ proc blest::size::compensate {spec plan corners windows predicted passives unit 
     }
     if {$best eq ""} {
         blest::fail "no split, nulling resistor and Miller capacitor keep the hold loop's\
-            margin ($limit deg in the loop model):\n[join $tried \n]"
+            phase margin ($limit deg in the loop model) and gain margin\
+            ([dict get $spec hold_gain_margin_db] dB):\n[join $tried \n]"
     }
     dict set best tried $tried
     return $best
@@ -653,6 +657,7 @@ proc blest::size::short_gain {spec plan corners windows amplifier} {
 # unit is added for the track loop) until every corner keeps both margins.
 proc blest::size::settle {spec plan corners windows predicted passives amplifier wiring} {
     variable comp_sides
+    variable comp_step
     for {set round 0} {$round < 20} {incr round} {
         set short {}
         dict for {corner fields} $corners {
@@ -666,14 +671,14 @@ proc blest::size::settle {spec plan corners windows predicted passives amplifier
                 set short hold
                 break
             }
-            if {[dict get $loops track_margin] < [dict get $spec phase_margin_deg]} {
+            if {[dict get $loops track_margin] < [dict get $spec track_design_deg]} {
                 set short track
                 break
             }
         }
         switch -- $short {
             hold {
-                set side [expr {[dict get $plan integ.comp w] + 0.5}]
+                set side [expr {[dict get $plan integ.comp w] + $comp_step}]
                 if {$side > [lindex $comp_sides 1]} {
                     break
                 }
@@ -757,6 +762,7 @@ proc blest::size::worst_bandwidth {spec plan corners windows predicted passives 
 
 proc blest::size::confirm {kit spec plan corners windows predicted passives amplifier wiring} {
     variable comp_sides
+    variable comp_step
     set folder [file join $blest::table::build $kit size]
     set target [dict get $spec hold_design_deg]
     set history {}
@@ -771,7 +777,7 @@ proc blest::size::confirm {kit spec plan corners windows predicted passives ampl
         if {$least >= $target} {
             break
         }
-        set side [expr {[dict get $plan integ.comp w] + 0.5}]
+        set side [expr {[dict get $plan integ.comp w] + $comp_step}]
         if {$side > [lindex $comp_sides 1]} {
             break
         }
@@ -840,7 +846,7 @@ proc blest::size::keep_drawn {spec plan drawn corners windows predicted passives
         set hold [expr {[dict get $plan integ.hold units] * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
         set loops [corner_loops $spec $plan $corner [dict get $fields vdd] [dict get $windows $corner vri] \
             [dict get $windows $corner vrg] $hold [dict get $predicted $corner gmf] $passives $amplifier $wiring]
-        foreach {loop limit} [list hold [dict get $spec hold_margin_deg] track [dict get $spec phase_margin_deg]] {
+        foreach {loop limit} [list hold [dict get $spec hold_margin_deg] track [dict get $spec track_design_deg]] {
             if {[dict get $loops ${loop}_margin] < $limit} {
                 return [rejected [format "the drawn sizing has %.1f deg of %s margin in the loop model at %s" \
                     [dict get $loops ${loop}_margin] $loop $corner]]

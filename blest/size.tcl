@@ -567,11 +567,11 @@ proc blest::size::use_switch {plan candidate} {
 
 # The narrower the switch, the less charge, but its resistance ahead of the
 # integrator input costs track-loop phase.  Of the nfets at least as wide as
-# the narrowest that keeps the track margin with units hold units, the one
+# the narrowest that keeps the track design margin with units hold units, the one
 # with the least charge wins.  The margin falls as the nfet narrows, so a
 # bisection finds that narrowest nfet.
 proc blest::size::narrowest_switch {spec plan corners windows predicted passives amplifier units candidates wiring} {
-    set limit [dict get $spec phase_margin_deg]
+    set limit [dict get $spec track_design_deg]
     set low 0
     set high [expr {[llength $candidates] - 1}]
     if {[misses_margin $spec [use_switch $plan [lindex $candidates $high]] $corners $windows $predicted \

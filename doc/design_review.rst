@@ -261,19 +261,21 @@ Findings of issue 14 (the hold loop after extraction):
        the nulling resistor, and the sizer's simulated hold margin on the wired
        schematic (The integrator amplifier, The hold loop after extraction).
      - The ``hold_margin`` row after RC extraction (at least 60 deg at every corner);
-       the sizer's simulated figure came within 1 deg of the extracted bench for four
-       sizings (0.6 deg for the committed one).
+       the sizer's simulated figure came within 1 deg of the extracted bench for five
+       sizings (0.2 deg for the committed sizing F).
    * - H2
      - The full-scale step kept a limit cycle whose figure moved with the extraction's
        node numbering.
      - serious
-     - Not fixed. The ringing that remains at 64.7 deg of hold margin is a gain margin
-       of about 3 dB near 590 MHz (the zero of the nulling resistor and Cc). The sizer
-       and the bench now print the gain margin; three sizings with more of it removed
-       the ringing but broke the bandwidth or the phase-margin row, so the committed
-       sizing keeps 2.4 dB in the model and the settling row stays open.
-     - The settling row in ``signoff/pending``; the attempts table of The hold loop
-       after extraction.
+     - Fixed with sizing F. The ringing that remained with sizing A at 64.7 deg of hold
+       margin was a gain margin of about 3 dB near 590 MHz (the zero of the nulling
+       resistor and Cc). The sizer and the bench print the gain margin; the sizer asks
+       for 6 dB in the loop model with 165 uA for each integrator, and F keeps 4.2 to
+       5.2 dB after extraction with every other row met. The settling figure of two
+       sign-off runs of one commit is compared in the closing note of issue 14.
+     - The hold bench's gain margin in its log; the settling row in
+       ``signoff/pending`` with F's figures; the tables of The hold loop after
+       extraction.
    * - H3
      - Gmf was 16 to 22 % low after extraction, partly through 90.5 and 82.1 ohm between
        the degeneration resistor and the pair sources.
@@ -287,6 +289,24 @@ Findings of issue 14 (the hold loop after extraction):
      - The model reads 0 to 7 deg high; the sizer's figure is the simulation on the
        wired schematic, which is within 1 deg.
      - The sizer-against-bench table of The hold loop after extraction.
+   * - H5
+     - With the ringing gone, the held value still misses by 1.6 to 1.9 LSB: the
+       other channel starts its own full-scale step at the same clock edge, and the
+       ``iin`` node it moves (0.561 V against 0.526 V three nanoseconds after the
+       edge) reaches the hold capacitor while the steering switch turns off.
+     - serious
+     - Not fixed; the switch and clock edges are the subject of the channel-matching
+       issue.
+     - The settling row in ``signoff/pending``; What is left of settling in The
+       integrator amplifier.
+   * - H6
+     - The loop model's track margin read 61.0 deg at fast_hot for sizing E and the
+       extraction 59.87 deg, so a sizer held to the row itself lands on it.
+     - moderate
+     - ``track_design_deg`` (62 deg) for the hold units and the steering switch, the
+       row staying at 60 deg; the Miller capacitor on a 0.25 um grid.
+     - The phase_margin row (60.4 deg at fast_hot for F); tests size-3.3a and
+       integrator-4.9.
 
 Found while building
 --------------------

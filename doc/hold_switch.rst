@@ -111,6 +111,18 @@ The same deck with the switch of commit a48d1c7 (nfet and pfet 10 um) gives -7.5
 -5.62 and -9.07 fC, against -6.31, -2.83 and -9.28 fC from the first model, so the
 first model was a factor of 2 off at slow_cold.
 
+With the first sizing of issue 14 (A: nfet 4.5 um, pfet 40 um, 11 hold units) the same
+deck gave -1.639, -1.340 and +0.602 fC at tt, slow_cold and fast_hot against the
+predicted -1.91, -1.07 and +0.96 fC (ratios 0.86, 1.25 and 0.63; ``bin/blest charge
+sky130`` at b24c729). The sign held everywhere, but at fast_hot the deck left less than
+two thirds of the predicted charge, outside the factor of 1.5, where the pfet's channel
+charge nearly cancels the nfet's and a small error in either is a large part of the
+rest. ``tests/charge.test`` keeps that switch as a listed miss (case charge-2.2, which
+expects the miss). With the committed sizing F (nfet 9.75 um, pfet 40 um) the deck gives
+-5.795, -4.366 and -5.030 fC against -5.826, -3.771 and -4.288 fC (ratios 0.99, 1.16 and
+1.17; ``tclsh tests/charge.test`` on the working tree of issue 14, case charge-2.1).
+The wider nfet that the track design margin asks for roughly doubles the charge of A.
+
 Pedestal in the block
 ---------------------
 

@@ -526,10 +526,11 @@ built for each part:
   injection as the bench is. ``tests/network.test`` checks the solver and the double
   injection against ngspice on the same loop.
 - Compensation: a res_high_po_1p41 nulling resistor in series with Cc; the sizer
-  chooses its length, the split of 140 uA between the input tail and the second stage,
+  chooses its length, the split of the integrator current (``integrator_ua``, 140 uA
+  for sizings A to D, 165 uA for E and F) between the input tail and the second stage,
   and Cc, then simulates the hold bench on the schematic with the wiring record as
-  lumped elements and sizes again until that simulation keeps 64 deg
-  (``hold_design_deg``) at every corner.
+  lumped elements and sizes again until that simulation keeps the design margin
+  (``hold_design_deg``, 64 deg for A to D, 61 deg for F) at every corner.
 - The hold-loop bench (``bin/blest hold sky130``, row ``hold_margin``) with the held
   level set at the bottom, middle and top of the range (review R12).
 
@@ -549,7 +550,7 @@ named below):
      - sizer (simulated)
      - loop model
      - extracted bench
-   * - A (committed)
+   * - A
      - tt / slow_cold / fast_hot
      - 74.0 / 82.1 / 64.1 deg
      - 78.4 / 82.3 / 71.7 deg
@@ -569,9 +570,14 @@ named below):
      - 75.2 / 82.7 / 65.9 deg
      - 79.8 / 86.4 / 73.1 deg
      - 75.0 / 82.7 / 65.8 deg
+   * - F (committed)
+     - tt / slow_cold / fast_hot
+     - 69.8 / 77.1 / 61.5 deg
+     - 73.4 / 79.5 / 68.1 deg
+     - 69.8 / 77.3 / 61.7 deg
 
-The simulated figure is within 1 deg of the extraction in every case (0.6 deg at most
-for the committed sizing); the loop model alone reads 0 to 7 deg high, most at
+The simulated figure is within 1 deg of the extraction in every case (0.2 deg at most
+for the committed sizing F); the loop model alone reads 0 to 7 deg high, most at
 fast_hot.
 
 The gain margin
@@ -588,7 +594,8 @@ is flat near gm1 Rz. The schematic with the wiring record as lumped elements sho
 same curve (0.74 at -173 deg) and the same ringing, in 23 s instead of 13 minutes on
 one thread, so the sizing attempts below were screened on it first.
 
-The sizer and the hold bench now report the gain margin. Four sizings were signed off
+The sizer and the hold bench now report the gain margin. Four sizings with 140 uA for
+each integrator were signed off
 (``signoff run signoff/th-sky130.toml``, 8 cores, each on the working tree of this issue
 with that sizing, its layout and its own wiring record):
 
@@ -600,7 +607,7 @@ with that sizing, its layout and its own wiring record):
      - model gain margin (least corner)
      - bandwidth (tt / slow_cold / fast_hot)
      - settling
-   * - A: no gain-margin bound (committed)
+   * - A: no gain-margin bound (committed until F)
      - 75 uA, 3.5 um, 11 um, 11
      - 2.4 dB
      - 131.8 / 113.7 / 135.3 MHz
@@ -630,17 +637,91 @@ the loop model). A fifth search with 62 deg of track margin in the model came ba
 nulling resistor also failed Magic's xhrpoly width rule (poly.1a), so the shortest body
 the sizer tries is now 1.0 um.
 
-The committed sizing is A, the only one of the four that meets every row but settling.
-Its bandwidth at slow_cold, 113.7 MHz, is 3 % over the row and short of the 121 MHz (10 %
-over) that issue 14 asked for: eleven hold units are the fewest that keep the track
-loop's 60 deg at fast_hot (60.07 deg after extraction), and every sizing with a larger
-Cc lost bandwidth.
-The sizer keeps it because its gain-margin bound, ``hold_gain_margin_db`` in the spec,
-is 2 dB, just under A's 2.4 dB in the loop model: that bound was set to keep A, not
-from a requirement, and the settling row stays in ``signoff/pending`` with this
-cause. With 140 uA for each integrator no sizing of this search has both the gain
-margin and the bandwidth and phase-margin rows; more second-stage current (the supply
-row has about 70 uA left at fast_hot) or a faster inner loop is the next thing to try.
+Sizing A met every row but settling. Its bandwidth at slow_cold, 113.7 MHz, was 3 %
+over the row: eleven hold units were the fewest that kept the track loop's 60 deg at
+fast_hot (60.07 deg after extraction), and every sizing above with a larger Cc lost
+bandwidth. Its gain-margin bound of 2 dB had been set just under its own 2.4 dB in the
+loop model, not from a requirement, and the settling figure of A moved between
+extractions of the same layout: 8.44, 8.57, 8.90 and 11.30 LSB at tt in four sign-off
+runs, the finding of a marginal loop.
+
+More integrator current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The next step, probed first by editing copies of A's extracted netlist (a nulling
+resistor and Cc of other sizes, second-stage fingers added as repeated device lines,
+hold plates scaled for a twelfth unit, a capacitor across the nulling resistor; ngspice
+with the sign-off benches, one thread a run):
+
+- A shorter nulling resistor with the same Cc raises the gain margin to about 6 dB
+  (1.0 um: 6.1 to 6.3 dB) but takes 4 to 5 deg of hold margin at fast_hot, which falls
+  under 60 deg.
+- 30 uA more in the second stage gives the hold loop 3 to 4 deg back, and almost no
+  gain margin or track margin by itself.
+- A capacitor across the nulling resistor (60 to 120 fF) costs hold margin and gives
+  under 1 dB.
+- The steering nfet one or two fingers wider moves the track margin at fast_hot by
+  less than 0.05 deg after extraction, although the loop model reads more.
+
+So the spec gives each integrator 165 uA (``integrator_ua``, from 140; the supply row
+keeps 1.98 mA at fast_hot), asks for 6 dB of hold gain margin in the loop model
+(``hold_gain_margin_db``; the simulated figure reads 1 to 2 dB lower), and the sizer
+steps Cc by 0.25 um instead of 0.5 um. Two sizings were signed off on the working tree
+of this issue after ``make wiring KIT=sky130`` (``signoff run
+signoff/th-sky130.toml``, 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - tail, stage 2, null, Cc, hold units, steering nfet
+     - hold and track design margins
+     - bandwidth (tt / slow_cold / fast_hot)
+     - phase margin (tt / slow_cold / fast_hot)
+     - settling
+   * - E
+     - 87.5 uA, 77.5 uA, 1.5 um, 11.5 um, 11, 8 um
+     - 62 and 61 deg
+     - 121.5 at slow_cold, 142.8 MHz at most
+     - 59.87 at fast_hot, 62.36 deg at most
+     - 1.68 to 2.11 LSB
+   * - F (committed)
+     - 87.5 uA, 77.5 uA, 1.5 um, 11.25 um, 11, 9.75 um
+     - 61 and 62 deg
+     - 141.9 / 123.0 / 145.5 MHz
+     - 63.0 / 61.9 / 60.4 deg
+     - 1.59 / 1.87 / 1.92 LSB
+
+E missed the phase-margin row by 0.13 deg at fast_hot, where the loop model had read
+61.0 deg: the track loop of the model reads about 1 deg high there, so the sizer now
+holds it to 62 deg (``track_design_deg``, a key of its own beside ``hold_design_deg``;
+the row stays at 60). Held to 62 deg with the 0.5 um Cc grid the search went to twelve
+hold units and a model bandwidth of 119 to 122 MHz at slow_cold, about 109 to 111 MHz
+after extraction; on the 0.25 um grid it found F. The hold design margin was lowered
+from 64 to 61 deg for it: in the five sizings compared above, the simulated margin the
+sizer holds to that value was within 1 deg of the extraction.
+
+F after extraction keeps 69.8, 77.3 and 61.7 deg of hold margin with 4.4, 4.2 and
+5.2 dB of gain margin (2.6, 2.2 and 3.9 dB for A), and the bandwidth at slow_cold is
+123.0 MHz, 12 % over the row and over the 121 MHz that issue 14 asked for. The
+committed record settled in one round of ``make wiring``.
+
+What is left of settling
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+F settles to 1.59, 1.87 and 1.92 LSB against a 0.5 LSB row. The rest is not ringing:
+on the wired schematic of sizings without sustained ringing (the probes above, tt), the
+held value of the up-step channel 98 ns into the bench differs from its settled held
+value by 1.7 to 2.0 LSB while its tracked value at the hold edge (74.9 ns) is already
+within 0.2 to 0.7 LSB of its settled tracked value, and the channel is quiet (0.2 LSB
+peak to peak) from 90 to 100 ns. What differs between the two hold edges that the bench
+compares is the other channel: at 75 ns it starts tracking a full-scale step of its
+own, at 175 ns it tracks the value it already holds. Three nanoseconds after the
+edge ``iin`` sits at 0.561 V in the first case and 0.526 V in the second, while the
+holding channel's steering switch is still turning off, so the charge that reaches its
+hold capacitor differs. The stretch rows pedestal and pedestal_spread and the
+channel-matching issue deal with the same switch and clock edges; the settling row
+stays in ``signoff/pending`` with this cause and the figures above.
 
 Runs
 ----
@@ -666,5 +747,11 @@ badf8b1 adds the ``sch_MHz`` column to the sizing report.
   the one of the first run, rebuilt from the same record). The ringing and
   the loop-gain curve come from copies of those runs' step decks and hold-bench results,
   and from the same step deck on the wired schematic (``build/sky130/size/wired.spice``).
+- Sizings E and F: ``make wiring KIT=sky130`` then ``signoff run signoff/th-sky130.toml``
+  on the working tree of issue 14 (8 cores); F again in CI's clean clone of the commit
+  that records it (closing note of issue 14). The probes of More integrator current ran
+  on copies of A's and E's extracted netlists with the sign-off decks and command
+  benches (``SIGNOFF_NETLIST`` and ``SIGNOFF_HEADER`` set by hand), and the settling
+  split on the wired schematic of the sizer with the step deck.
 - The probes are not in CI. The two earlier sizings of the attempts table were
   signed off on commits before 477927a and are not repeated here.

@@ -16,12 +16,13 @@ set spec {
     follower_peak_ua 256
     follower_quiescent_ua 280
     stage2_ua 40
-    integrator_ua 140
+    integrator_ua 165
     integrator_gain_db 40
     phase_margin_deg 60
     hold_margin_deg 60
-    hold_design_deg 64
-    hold_gain_margin_db 2
+    hold_design_deg 61
+    track_design_deg 62
+    hold_gain_margin_db 6
     supply_ma 2.0
     settle_lsb 0.5
     step_lead_ns 10

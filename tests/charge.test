@@ -49,14 +49,21 @@ test charge-1.7 {a missing or garbled figure fails} -body {
 # The sizing's switch alone in ngspice at every corner, against the charge
 # model of the sizer.
 
-# Listed miss: with the steering switch of the committed sizing (nfet 4.5 um,
-# pfet 40 um) the two halves nearly cancel at fast_hot, and the deck leaves
-# 0.60 fC where the model predicts 0.96 fC (0.63 times, outside the
+test charge-2.1 {the charge model agrees with the switch deck at every corner} -body {
+    set results [blest::charge::run sky130]
+    foreach line [blest::charge::report $results] {
+        puts $line
+    }
+    lsort [lmap result $results {dict get $result corner}]
+} -result {fast_hot slow_cold tt}
+
+# Listed miss: with the steering switch of issue 14's first sizing (nfet
+# 4.5 um, pfet 40 um) the two halves nearly cancel at fast_hot, and the deck
+# leaves 0.60 fC where the model predicts 0.96 fC (0.63 times, outside the
 # tolerance).  The run stops at that corner.  The test expects the miss so
-# that CI passes while it stands, and fails when it changes either way; it is
-# named in the closing note of issue 14.
-test charge-2.1 {the charge model against the switch deck: the listed miss at fast_hot} -body {
-    lindex [failure {blest::charge::run sky130}] 1
-} -match glob -result {fast_hot: simulated switch charge 0.6* fC is 0.6* times the predicted 0.9* fC}
+# that CI passes while it stands, and fails when it changes either way.
+test charge-2.2 {the charge model against the switch deck with a switch whose halves nearly cancel: the listed miss at fast_hot} -body {
+    lindex [failure {blest::charge::run sky130 {{4.5 4.5 1} {40.0 5.0 8}}}] 1
+} -match glob -result {fast_hot: simulated switch charge 0.* fC is 0.* times the predicted 0.* fC}
 
 cleanupTests

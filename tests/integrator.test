@@ -195,13 +195,18 @@ test integrator-4.2 {every corner reports gains at three points of the swing, al
 test integrator-4.3 {a gain bound no amplifier meets stops the sizing} -body {
     set tight [dict replace $spec integrator_gain_db 80]
     lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
-} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's margin (60 deg in the loop model):
+} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's phase margin (60 deg in the loop model) and gain margin (* dB):
 tail * fingers: gain under 80 dB*}
 
 test integrator-4.4 {a hold margin no Cc meets stops the sizing} -body {
     set tight [dict replace $spec hold_margin_deg 150]
     lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
-} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's margin (150 deg in the loop model):*no Cc keeps the hold margin*}
+} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's phase margin (150 deg in the loop model) and gain margin (* dB):*no Cc keeps the hold margin*}
+
+test integrator-4.9 {a gain-margin bound no Cc meets stops the sizing and names the bound} -body {
+    set tight [dict replace $spec hold_gain_margin_db 40]
+    lindex [failure {blest::size::design $tight [blest::kit::get th] $corners $passives $wiring}] 1
+} -match glob -result {no split, nulling resistor and Miller capacitor keep the hold loop's phase margin (* deg in the loop model) and gain margin (40 dB):*no Cc keeps the hold margin*}
 
 # Hold loop of channel A at mid scale on the schematic (no wiring): the
 # crossover is near gm1 / (2 pi Cc) times the divider C / (C + Cx), Cx being

@@ -194,7 +194,7 @@ test size-3.3 {the pfet width is a local minimum of the worst-corner charge amon
     list [expr {$chosen <= $narrower}] [expr {$chosen <= $wider}]
 } -result {1 1}
 
-test size-3.3a {the next narrower candidate nfet would cost the track margin with the sizing's hold units} -body {
+test size-3.3a {the next narrower candidate nfet would cost the track design margin with the sizing's hold units} -body {
     set plan [dict get $sizing plan]
     set n [blest::size::width $plan steer.n]
     set candidates [blest::size::switch_candidates $spec $plan $corners [dict get $sizing report]]
@@ -208,7 +208,7 @@ test size-3.3a {the next narrower candidate nfet would cost the track margin wit
         sinkleg [expr {[dict get $sizing summary unit] * [blest::size::width $plan integ.sinkleg]}]]
     blest::size::misses_margin $spec [blest::size::use_switch $plan $narrower] $corners \
         [dict get $sizing report] [dict get $sizing report] $passives $amplifier \
-        [dict get $plan integ.hold units] track 60 $wiring
+        [dict get $plan integ.hold units] track [dict get $spec track_design_deg] $wiring
 } -result 1
 
 test size-3.4 {corners in the other order give the same sizing} -body {
