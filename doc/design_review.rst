@@ -271,8 +271,10 @@ Findings of issue 14 (the hold loop after extraction):
        margin was a gain margin of about 3 dB near 590 MHz (the zero of the nulling
        resistor and Cc). The sizer and the bench print the gain margin; the sizer asks
        for 6 dB in the loop model with 165 uA for each integrator, and F keeps 4.2 to
-       5.2 dB after extraction with every other row met. The settling figure of two
-       sign-off runs of one commit is compared in the closing note of issue 14.
+       5.2 dB after extraction with every other row met. Of three sign-off runs of the
+       design, two agree within 0.005 LSB and one reads 0.08 LSB lower at tt, from an
+       extraction that attaches the same parasitics differently on channel A (What is
+       left of settling).
      - The hold bench's gain margin in its log; the settling row in
        ``signoff/pending`` with F's figures; the tables of The hold loop after
        extraction.

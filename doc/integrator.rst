@@ -723,6 +723,37 @@ hold capacitor differs. The stretch rows pedestal and pedestal_spread and the
 channel-matching issue deal with the same switch and clock edges; the settling row
 stays in ``signoff/pending`` with this cause and the figures above.
 
+Three sign-off runs of this design: the working tree before commit 785adf2 (8 cores),
+CI's clean clone of 785adf2 (2 cores) and a second clean clone of 785adf2 (6 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - settling (tt / slow_cold / fast_hot)
+     - hold margin
+     - phase margin
+   * - working tree, 8 cores
+     - 1.5917 / 1.8652 / 1.9214 LSB
+     - 69.81 / 77.34 / 61.72 deg
+     - 63.02 / 61.94 / 60.40 deg
+   * - CI clone, 2 cores
+     - 1.5958 / 1.8639 / 1.9201 LSB
+     - 69.79 / 77.32 / 61.71 deg
+     - 63.03 / 61.92 / 60.41 deg
+   * - second clone, 6 cores
+     - 1.5145 / 1.8684 / 1.9430 LSB
+     - 70.31 / 77.82 / 62.17 deg
+     - 62.89 / 61.84 / 60.28 deg
+
+The first two agree within 0.005 LSB; the third is 0.08 LSB lower at tt and 0.02 LSB
+higher at fast_hot. Its GDS differs from the first only in the structures' time stamps,
+and its extracted netlist has the same resistor and capacitor values per net and per
+net pair, but channel A's hold loop reads 0.5 deg more (channel B within 0.06 deg): the
+extraction attached the same elements at other points of channel A's wiring. The
+settling residue, which comes from the charge at the hold edge, follows that detail by
+a few hundredths of an LSB. Supply, gain and pedestal agree within 0.01 LSB or better.
+
 Runs
 ----
 
