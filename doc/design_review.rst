@@ -267,14 +267,15 @@ Findings of issue 14 (the hold loop after extraction):
      - The full-scale step kept a limit cycle whose figure moved with the extraction's
        node numbering.
      - serious
-     - Fixed with sizing F. The ringing that remained with sizing A at 64.7 deg of hold
-       margin was a gain margin of about 3 dB near 590 MHz (the zero of the nulling
-       resistor and Cc). The sizer and the bench print the gain margin; the sizer asks
-       for 6 dB in the loop model with 165 uA for each integrator, and F keeps 4.2 to
-       5.2 dB after extraction with every other row met. Of three sign-off runs of the
-       design, two agree within 0.005 LSB and one reads 0.08 LSB lower at tt, from an
+     - Reduced with sizing F, not fixed. The ringing that remained with sizing A at
+       64.7 deg of hold margin was a gain margin of about 3 dB near 590 MHz (the zero of
+       the nulling resistor and Cc). The sizer and the bench print the gain margin; the
+       sizer asks for 6 dB in the loop model with 165 uA for each integrator, and F keeps
+       4.2 to 5.2 dB after extraction with every other row met, but its step still rings
+       (2 to 7 LSB peak to peak late in the hold phase at tt on the up-step channels).
+       Of three sign-off runs of the design, two agree within 0.005 LSB and one reads 0.08 LSB lower at tt, from an
        extraction that attaches the same parasitics differently on channel A (What is
-       left of settling).
+       left of settling): the held values fall on another phase of the ringing.
      - The hold bench's gain margin in its log; the settling row in
        ``signoff/pending`` with F's figures; the tables of The hold loop after
        extraction.

@@ -709,8 +709,21 @@ committed record settled in one round of ``make wiring``.
 What is left of settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-F settles to 1.59, 1.87 and 1.92 LSB against a 0.5 LSB row. The rest is not ringing:
-on the wired schematic of sizings without sustained ringing (the probes above, tt), the
+F settles to 1.59, 1.87 and 1.92 LSB against a 0.5 LSB row, and two causes remain.
+
+The first is ringing: F's gain margin of 4.2 to 5.2 dB is less than the 6 dB asked of
+the loop model. The step deck on CI's extracted netlist of 785adf2 at tt (ngspice, 20 ps
+step, waveforms written) still rings with a period of 1.6 to 1.7 ns. From 90 to 100 ns,
+late in the hold phase that the bench reads, the two up-step channels move 2.2 and
+7.0 LSB peak to peak (the down-step channels 0.07 and 0.29 LSB), and from 180 to 199 ns
+still 6 to 8 LSB. A probe with about 6 dB after extraction (tail 75 uA, second stage
+90 uA, nulling resistor 1.0 um, Cc 11 um, twelve hold units, on A's extracted netlist)
+moved 0.2 to 0.3 LSB there, but its bandwidth at slow_cold was 111 MHz, so F trades
+part of that damping for 12 MHz of bandwidth. The held values that the bench compares
+fall on this ringing.
+
+The second is the hold edge. On the wired schematic of sizings without sustained
+ringing (the probes above, tt), the
 held value of the up-step channel 98 ns into the bench differs from its settled held
 value by 1.7 to 2.0 LSB while its tracked value at the hold edge (74.9 ns) is already
 within 0.2 to 0.7 LSB of its settled tracked value, and the channel is quiet (0.2 LSB
@@ -750,9 +763,13 @@ The first two agree within 0.005 LSB; the third is 0.08 LSB lower at tt and 0.02
 higher at fast_hot. Its GDS differs from the first only in the structures' time stamps,
 and its extracted netlist has the same resistor and capacitor values per net and per
 net pair, but channel A's hold loop reads 0.5 deg more (channel B within 0.06 deg): the
-extraction attached the same elements at other points of channel A's wiring. The
-settling residue, which comes from the charge at the hold edge, follows that detail by
-a few hundredths of an LSB. Supply, gain and pedestal agree within 0.01 LSB or better.
+extraction attached the same elements at other points of channel A's wiring. Two more
+``signoff extract`` runs of that clone's GDS differed from each other in 1456 lines of
+the netlist and read 69.85 and 69.81 deg on channel A at 256 uA, so the extraction is
+not the same from run to run. With the step still ringing, the held values fall on
+another phase of the ringing and the settling figure moves by hundredths of an LSB: per
+the project's lessons this is a finding of the loop's margin, not noise. Supply and gain
+agree to the last digit.
 
 Runs
 ----
