@@ -69,9 +69,8 @@ proc blest::charge::run {kit {switch {}}} {
         set plan [blest::size::use_switch $plan $switch]
         set folder [file join $blest::table::build $kit charge-other]
         dict for {corner fields} [dict get $sizing report] {
-            set terms [blest::size::switch_terms $plan $corner [dict get $corners $corner vdd] [dict get $fields vri]]
-            dict set sizing report $corner charge [blest::size::switch_charge $terms \
-                [blest::size::width $plan steer.n] [blest::size::width $plan steer.p]]
+            dict set sizing report $corner charge [blest::size::plan_charge $plan $corner \
+                [dict get $corners $corner vdd] [dict get $fields vri]]
         }
     }
     set record [blest::size::record $kit $spec $plan]

@@ -119,6 +119,11 @@ proc blest::size::switch_charge {terms n_width p_width} {
         net [expr {[dict get $p channel] + [dict get $p overlap] - [dict get $n channel] - [dict get $n overlap]}]]
 }
 
+# The charge of the plan's own switch at one corner.
+proc blest::size::plan_charge {plan corner vdd vri} {
+    return [switch_charge [switch_terms $plan $corner $vdd $vri] [width $plan steer.n] [width $plan steer.p]]
+}
+
 # TABLE HELPERS
 
 proc blest::size::table {plan role corner} {
@@ -418,7 +423,7 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
         set pole [expr {$conductance / (2 * $blest::size::pi * $node_cap_f)}]
         check_pole $corner $pole $bandwidth $ratio
 
-        set charge [switch_charge [switch_terms $plan $corner $vdd $vri] [width $plan steer.n] [width $plan steer.p]]
+        set charge [plan_charge $plan $corner $vdd $vri]
         set lsb [expr {1e-6 / $gmf}]
         set step_lsb [expr {-[dict get $charge net] / $hold / $lsb}]
 

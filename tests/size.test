@@ -133,7 +133,7 @@ test size-3.1 {Gmf target is the hand formula at the narrowest window} -body {
     near [dict get $sizing summary gmf_target] [expr {256e-6 / (0.8 * $narrowest)}] 1e-9
 } -result 1
 
-test size-3.2 {hold units are the fewest from equation (3) upwards that keep the track margin} -body {
+test size-3.2 {hold units are the fewest from equation (3) upwards that keep the track design margin} -body {
     set units [dict get $sizing plan integ.hold units]
     set plan [dict get $sizing plan]
     set fewest Inf
@@ -142,7 +142,7 @@ test size-3.2 {hold units are the fewest from equation (3) upwards that keep the
         set unit [expr {[dict get $fields hold] / $units}]
         set needed [blest::size::hold_capacitance [dict get $fields gmf] 125e6 0.1e-12]
         set fewest [expr {min($fewest, int(floor($needed / $unit + 1e-9)))}]
-        if {[dict get $fields track_margin] < 60} {
+        if {[dict get $fields track_margin] < [dict get $spec track_design_deg]} {
             set held 0
         }
     }
@@ -156,7 +156,7 @@ test size-3.2 {hold units are the fewest from equation (3) upwards that keep the
             set loops [blest::size::corner_loops $spec $plan $corner [dict get $corners $corner vdd] \
                 [dict get $fields vri] [dict get $fields vrg] [expr {($units - 1) * $unit}] [dict get $fields gmf] \
                 $passives $amplifier $wiring]
-            if {[dict get $loops track_margin] < 60} {
+            if {[dict get $loops track_margin] < [dict get $spec track_design_deg]} {
                 set short 1
             }
         }
