@@ -514,7 +514,7 @@ proc blest::size::misses_margin {spec plan corners windows predicted passives am
         set hold [expr {$count * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
         if {$loop eq "hold"} {
             set figures [hold_figures $spec $plan $corner $vdd $vri [list $vrg] $hold $passives $amplifier $wiring a]
-            if {[dict get $figures gain_margin] < [dict get $spec hold_gain_margin_db]} {
+            if {[dict get $figures gain_margin] < [gain_bound $spec $corner]} {
                 return 1
             }
             set margin [dict get $figures margin]
@@ -630,8 +630,8 @@ proc blest::size::compensate {spec plan corners windows predicted passives unit 
     }
     if {$best eq ""} {
         blest::fail "no split, nulling resistor and Miller capacitor keep the hold loop's\
-            phase margin ($limit deg in the loop model) and gain margin\
-            ([dict get $spec hold_gain_margin_db] dB):\n[join $tried \n]"
+            phase margin ([bound_text $limit deg] in the loop model) and gain margin\
+            ([bound_text [dict get $spec hold_gain_margin_db] dB]):\n[join $tried \n]"
     }
     dict set best tried $tried
     return $best
@@ -667,7 +667,7 @@ proc blest::size::settle {spec plan corners windows predicted passives amplifier
             set loops [corner_loops $spec $plan $corner [dict get $fields vdd] [dict get $windows $corner vri] $vrg \
                 $hold $gmf $passives $amplifier $wiring]
             if {[dict get $loops hold_margin] < [dict get $spec hold_margin_deg]
-                    || [dict get $loops hold_gain_margin] < [dict get $spec hold_gain_margin_db]} {
+                    || [dict get $loops hold_gain_margin] < [gain_bound $spec $corner]} {
                 set short hold
                 break
             }
@@ -733,6 +733,41 @@ proc blest::size::calibrated_limits {spec plan corners windows predicted passive
     return $limits
 }
 
+# Per-corner gain-margin bounds for the loop model: the spec's bound, which
+# the simulated hold loop must keep, plus what the model read over the
+# simulation at that corner (least over both channels and the held levels).
+proc blest::size::calibrated_gains {spec plan corners windows predicted passives amplifier wiring figures} {
+    set bounds [dict create]
+    dict for {corner fields} $corners {
+        set hold [expr {[dict get $plan integ.hold units] * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
+        set model [corner_loops $spec $plan $corner [dict get $fields vdd] [dict get $windows $corner vri] \
+            [dict get $windows $corner vrg] $hold [dict get $predicted $corner gmf] $passives $amplifier $wiring]
+        dict set bounds $corner [expr {[dict get $spec hold_gain_margin_db] + max(0.0, [dict get $model hold_gain_margin] \
+            - [dict get $figures $corner gain_margin])}]
+    }
+    return $bounds
+}
+
+# A bound for a message: "60 deg", or "61.2 deg at tt, 62.0 deg at ..." when
+# it is one per corner.
+proc blest::size::bound_text {bound unit} {
+    if {[llength $bound] < 2} {
+        return "$bound $unit"
+    }
+    set parts {}
+    dict for {corner value} $bound {
+        lappend parts [format "%.1f %s at %s" $value $unit $corner]
+    }
+    return [join $parts ", "]
+}
+
+# The loop model's gain-margin bound at one corner: hold_gain_margin_db is
+# the spec's single figure or, in the sizer's later passes, one per corner.
+proc blest::size::gain_bound {spec corner} {
+    set bound [dict get $spec hold_gain_margin_db]
+    return [expr {[llength $bound] > 1 ? [dict get $bound $corner] : $bound}]
+}
+
 # Limits within half a degree of each other at every corner.
 proc blest::size::same_limits {first second} {
     if {[llength $first] != [llength $second]} {
@@ -765,16 +800,14 @@ proc blest::size::confirm {kit spec plan corners windows predicted passives ampl
     variable comp_step
     set folder [file join $blest::table::build $kit size]
     set target [dict get $spec hold_design_deg]
+    set gain [dict get $spec hold_gain_margin_db]
     set history {}
     for {set round 0} {$round < 12} {incr round} {
         set simulated [simulated_hold $kit $spec $plan $corners $passives $wiring $folder]
-        set least Inf
-        dict for {corner figures} $simulated {
-            set least [expr {min($least, [dict get $figures margin])}]
-        }
-        lappend history [format "Cc %g um, %d units: %.1f deg" [dict get $plan integ.comp w] \
-            [dict get $plan integ.hold units] $least]
-        if {$least >= $target} {
+        lassign [least_simulated $simulated] least lowest
+        lappend history [format "Cc %g um, %d units: %.1f deg, %.1f dB" [dict get $plan integ.comp w] \
+            [dict get $plan integ.hold units] $least $lowest]
+        if {$least >= $target && $lowest >= $gain} {
             break
         }
         set side [expr {[dict get $plan integ.comp w] + $comp_step}]
@@ -787,7 +820,28 @@ proc blest::size::confirm {kit spec plan corners windows predicted passives ampl
             [dict get $plan integ.hold units] $wiring]
         dict set plan integ.hold units $units
     }
-    return [dict create plan $plan simulated $simulated history $history target $target]
+    return [dict create plan $plan simulated $simulated history $history target $target gain $gain]
+}
+
+# Least phase margin and least gain margin of simulated hold figures over
+# the corners.
+proc blest::size::least_simulated {simulated} {
+    set least Inf
+    set lowest Inf
+    if {[dict size $simulated] == 0} {
+        blest::fail "no simulated hold figures"
+    }
+    dict for {corner figures} $simulated {
+        foreach key {margin gain_margin} {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]
+                    || [string match -nocase *nan* [dict get $figures $key]]} {
+                blest::fail "simulated hold figures at $corner have no number for $key"
+            }
+        }
+        set least [expr {min($least, [dict get $figures margin])}]
+        set lowest [expr {min($lowest, [dict get $figures gain_margin])}]
+    }
+    return [list $least $lowest]
 }
 
 # KEEPING THE DRAWN SIZING
@@ -862,16 +916,18 @@ proc blest::size::keep_drawn {spec plan drawn corners windows predicted passives
         set folder [file join $blest::table::build $kit size]
         set figures [simulated_hold $kit $spec $plan $corners $passives $wiring $folder]
         set target [dict get $spec hold_design_deg]
-        set least Inf
-        dict for {corner values} $figures {
-            set least [expr {min($least, [dict get $values margin])}]
-        }
+        set gain [dict get $spec hold_gain_margin_db]
+        lassign [least_simulated $figures] least lowest
         if {$least < $target} {
             return [rejected [format "the drawn sizing has %.1f deg of simulated hold margin, under %g deg" $least $target]]
         }
-        set simulated [dict create simulated $figures target $target \
-            history [list [format "drawn Cc %g um, %d units: %.1f deg" [dict get $plan integ.comp w] \
-                [dict get $plan integ.hold units] $least]]]
+        if {$lowest < $gain} {
+            return [rejected [format "the drawn sizing has %.1f dB of simulated hold gain margin, under %g dB" \
+                $lowest $gain]]
+        }
+        set simulated [dict create simulated $figures target $target gain $gain \
+            history [list [format "drawn Cc %g um, %d units: %.1f deg, %.1f dB" [dict get $plan integ.comp w] \
+                [dict get $plan integ.hold units] $least $lowest]]]
     }
     return [dict create plan $plan amplifier $amplifier simulated $simulated \
         tried [list "kept the drawn sizing: with the wiring of its own extraction it keeps the gain and both margins"]]

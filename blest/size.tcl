@@ -348,15 +348,18 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
         if {$kept ne ""} {
             set tried [dict get $kept tried]
         }
-        # The first pass sizes the loop model for the spec's hold margin.
-        # Each later pass learns by how much the model read high against the
-        # simulated hold loop of the plan before, sizes the model for the
-        # design margin plus that amount, and grows Cc until the simulation
-        # keeps the design margin.  Of the plans so confirmed, the one with the
-        # widest worst-corner track bandwidth is kept.
+        # The first pass sizes the loop model for the spec's hold margin and
+        # gain margin.  Each later pass learns by how much the model read high
+        # against the simulated hold loop of the plan before, in degrees and
+        # in dB, sizes the model for the design margin and the gain-margin
+        # bound plus those amounts (the working copy model holds the bounds
+        # per corner), and grows Cc until the simulation keeps both.  Of the
+        # plans so confirmed, the one with the widest worst-corner track
+        # bandwidth is kept.
         set best {}
+        set model $spec
         for {set pass 0} {$pass < 4} {incr pass} {
-            set chosen [compensate $spec $start $corners $windows $predicted $passives $unit $fewest $wiring $limit]
+            set chosen [compensate $model $start $corners $windows $predicted $passives $unit $fewest $wiring $limit]
             set plan [dict get $chosen plan]
             set amplifier [dict get $chosen amplifier]
             # switch, units and the check of both channels again until none
@@ -370,7 +373,7 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
                 set plan [use_switch $plan $switch]
                 dict set plan integ.hold units [margin_units $spec $plan $corners $windows $predicted $passives \
                     $amplifier $fewest $wiring]
-                set plan [settle $spec $plan $corners $windows $predicted $passives $amplifier $wiring]
+                set plan [settle $model $plan $corners $windows $predicted $passives $amplifier $wiring]
                 if {$plan eq $before} {
                     break
                 }
@@ -392,10 +395,12 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
                 }
             }
             set next [calibrated_limits $spec $plan $corners $windows $predicted $passives $amplifier $wiring $figures]
-            if {$pass > 0 && [same_limits $limit $next]} {
+            set gains [calibrated_gains $spec $plan $corners $windows $predicted $passives $amplifier $wiring $figures]
+            if {$pass > 0 && [same_limits $limit $next] && [same_limits [dict get $model hold_gain_margin_db] $gains]} {
                 break
             }
             set limit $next
+            dict set model hold_gain_margin_db $gains
         }
         if {$best ne ""} {
             dict with best {}
@@ -670,7 +675,7 @@ proc blest::size::report {kit sizing} {
     if {$simulated ne ""} {
         lappend lines "" "Hold loop simulated on the schematic with the recorded wiring as lumped elements (bin/blest hold"
         lappend lines "on that netlist, worst of both channels at 0, 128 and 256 uA; Cc grows until every corner keeps"
-        lappend lines [format "%g deg)" [dict get $simulated target]]
+        lappend lines [format "%g deg and %g dB)" [dict get $simulated target] [dict get $simulated gain]]
         lappend lines [format "%-10s %8s %9s %4s %7s %7s %9s %8s" corner hold_PM hold_MHz ch uA GM_dB model_PM model_GM]
         dict for {corner figures} [dict get $simulated simulated] {
             dict with figures {}

@@ -340,4 +340,79 @@ test integrator-4.14 {the follower sink covers the full-scale peak} -body {
     expr {[dict get $sizing summary quiescent] >= 256e-6}
 } -result 1
 
+# GAIN-MARGIN BOUND
+# The spec's hold_gain_margin_db is kept by the simulated hold loop; the loop
+# model reads higher, so later passes of the sizer hold the model to one
+# bound per corner, the spec's plus what the model read over the simulation.
+
+test integrator-6.1 {per-corner gain bounds: just over one corner's gain margin misses, in both corner orders} -body {
+    set plan [dict get $sizing plan]
+    set report [dict get $sizing report]
+    set units [dict get $plan integ.hold units]
+    set bounds [dict create]
+    dict for {corner fields} $report {
+        set vdd [dict get $corners $corner vdd]
+        set gain [dict get [blest::size::hold_figures $spec $plan $corner $vdd [dict get $fields vri] \
+            [list [dict get $fields vrg]] [dict get $fields hold] $passives [amplifier_of $sizing] $wiring a] gain_margin]
+        dict set bounds $corner [expr {$gain - 0.01}]
+    }
+    set result {}
+    foreach corner [dict keys $bounds] {
+        set over [dict replace $spec hold_gain_margin_db \
+            [dict replace $bounds $corner [expr {[dict get $bounds $corner] + 0.02}]]]
+        foreach order [list $corners [reversed $corners]] {
+            lappend result [blest::size::misses_margin $over $plan $order $report $report $passives \
+                [amplifier_of $sizing] $units hold 0 $wiring]
+        }
+    }
+    list [blest::size::misses_margin [dict replace $spec hold_gain_margin_db $bounds] $plan $corners $report $report \
+        $passives [amplifier_of $sizing] $units hold 0 $wiring] $result
+} -result {0 {1 1 1 1 1 1}}
+
+test integrator-6.2 {one bound for all corners, or one per corner} -body {
+    list [blest::size::gain_bound {hold_gain_margin_db 6} slow_cold] \
+        [blest::size::gain_bound {hold_gain_margin_db {tt 7.5 slow_cold 8.25 fast_hot 9}} slow_cold] \
+        [blest::size::bound_text 6 dB] [blest::size::bound_text {tt 7.5 fast_hot 9} dB]
+} -result {6 8.25 {6 dB} {7.5 dB at tt, 9.0 dB at fast_hot}}
+
+test integrator-6.3 {calibrated bounds add what the model read over the simulation, never less than the spec} -body {
+    set plan [dict get $sizing plan]
+    set report [dict get $sizing report]
+    set model [dict create]
+    dict for {corner fields} $corners {
+        set hold [expr {[dict get $plan integ.hold units] \
+            * [blest::size::capacitor_value $plan integ.hold [dict get $passives $corner]]}]
+        dict set model $corner [dict get [blest::size::corner_loops $spec $plan $corner [dict get $fields vdd] \
+            [dict get $report $corner vri] [dict get $report $corner vrg] $hold [dict get $report $corner gmf] \
+            $passives [amplifier_of $sizing] $wiring] hold_gain_margin]
+    }
+    # the simulation 1.5 dB under the model at tt and 1 dB over it elsewhere
+    set figures [dict create]
+    dict for {corner gain} $model {
+        dict set figures $corner gain_margin [expr {$corner eq "tt" ? $gain - 1.5 : $gain + 1.0}]
+    }
+    set result {}
+    foreach order [list $corners [reversed $corners]] {
+        set bounds [blest::size::calibrated_gains $spec $plan $order $report $report $passives \
+            [amplifier_of $sizing] $wiring $figures]
+        lappend result [lmap corner {tt slow_cold fast_hot} {
+            format %.2f [expr {[dict get $bounds $corner] - [dict get $spec hold_gain_margin_db]}]
+        }]
+    }
+    set result
+} -result {{1.50 0.00 0.00} {1.50 0.00 0.00}}
+
+test integrator-6.4 {least simulated margins pick the least of each over corners given in either order} -body {
+    set one {tt {margin 62.0 gain_margin 7.0} fast_hot {margin 61.0 gain_margin 8.0}}
+    set two {fast_hot {margin 61.0 gain_margin 8.0} tt {margin 62.0 gain_margin 7.0}}
+    list [blest::size::least_simulated $one] [blest::size::least_simulated $two]
+} -result {{61.0 7.0} {61.0 7.0}}
+
+test integrator-6.5 {simulated figures with no gain margin, a garbled one or none at all fail} -body {
+    list [failure {blest::size::least_simulated {tt {margin 62.0}}}] \
+        [failure {blest::size::least_simulated {tt {margin 62.0 gain_margin 6,5}}}] \
+        [failure {blest::size::least_simulated {tt {margin 62.0 gain_margin NaN}}}] \
+        [failure {blest::size::least_simulated {}}]
+} -result {{BLEST {simulated hold figures at tt have no number for gain_margin}} {BLEST {simulated hold figures at tt have no number for gain_margin}} {BLEST {simulated hold figures at tt have no number for gain_margin}} {BLEST {no simulated hold figures}}}
+
 cleanupTests

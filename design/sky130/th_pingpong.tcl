@@ -16,20 +16,20 @@ set record {
         gmf.rdeg           {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.17}
         gmf.pair           {model sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 10}
         gmf.mirror         {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 16}
-        integ.tail         {model sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 7}
+        integ.tail         {model sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 5}
         integ.pair         {model sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 4}
         integ.mirror       {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 2}
-        integ.drive        {model sky130_fd_pr__nfet_01v8_lvt w 4 l 0.5 nf 5}
-        integ.load         {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 8}
+        integ.drive        {model sky130_fd_pr__nfet_01v8_lvt w 4 l 0.5 nf 8}
+        integ.load         {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 10}
         integ.follower     {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 8}
         integ.sink         {model sky130_fd_pr__nfet_01v8 w 5 l 1 nf 28}
         integ.sinkleg      {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1}
         integ.sinkref      {model sky130_fd_pr__nfet_01v8 w 5 l 1 nf 1}
         integ.boost        {model sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4}
-        integ.comp         {model sky130_fd_pr__cap_mim_m3_1 w 11.25 l 11.25 units 1}
+        integ.comp         {model sky130_fd_pr__cap_mim_m3_1 w 10.25 l 10.25 units 1}
         integ.null         {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.5}
-        integ.hold         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 11}
-        steer.n            {model sky130_fd_pr__nfet_01v8_lvt w 3.25 l 0.15 nf 3}
+        integ.hold         {model sky130_fd_pr__cap_mim_m3_1 w 10 l 10 units 12}
+        steer.n            {model sky130_fd_pr__nfet_01v8_lvt w 4.75 l 0.15 nf 2}
         steer.p            {model sky130_fd_pr__pfet_01v8_lvt w 5.0 l 0.35 nf 8}
         fbsel.n            {model sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 4}
         fbsel.p            {model sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 1}

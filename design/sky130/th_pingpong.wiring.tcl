@@ -3,47 +3,47 @@ set wiring {
     kit        sky130
     cell       th_pingpong
     source     extraction
-    digest     891c6e0300d182f7fe066f680e263151da700a0427a26bbe59d7cc8f8f65c8a8
+    digest     9f34438d5ff4876d2bb16afd308e330819b2a6d42c35d284e0f979ccfbac7732
     totals {
-        iin                        139
+        iin                        138
         fb                         68
-        out                        45
-        vri                        58
-        vrg                        53
-        vbp                        169
-        xgmf_dd                    88
+        out                        43
+        vri                        53
+        vrg                        54
+        vbp                        176
+        xgmf_dd                    87
         xgmf_s1                    70
         xgmf_s2                    67
-        ga                         214
+        ga                         215
         vh_a                       322
-        xia_d                      45
-        xia_s                      42
-        xia_o1                     65
-        xia_o2                     50
-        xia_z                      17
-        xia_sb                     67
-        gb                         210
-        vh_b                       326
-        xib_d                      49
+        xia_d                      44
+        xia_s                      41
+        xia_o1                     67
+        xia_o2                     54
+        xia_z                      15
+        xia_sb                     69
+        gb                         219
+        vh_b                       331
+        xib_d                      41
         xib_s                      42
-        xib_o1                     73
-        xib_o2                     46
-        xib_z                      18
-        xib_sb                     64
+        xib_o1                     75
+        xib_o2                     45
+        xib_z                      17
+        xib_sb                     62
     }
     couplings {
         {fb iin}                   1
-        {iin vri}                  4
+        {iin vri}                  3
         {iin vrg}                  7
         {iin vbp}                  1
-        {iin xgmf_dd}              11
+        {iin xgmf_dd}              12
         {iin xgmf_s1}              1
         {iin xgmf_s2}              16
         {ga iin}                   14
         {iin vh_a}                 10
         {iin xia_o2}               5
         {iin xia_sb}               9
-        {gb iin}                   10
+        {gb iin}                   9
         {iin vh_b}                 1
         {iin xib_o2}               1
         {fb out}                   9
@@ -53,98 +53,93 @@ set wiring {
         {fb xgmf_s2}               5
         {fb vh_a}                  7
         {fb xia_sb}                9
-        {fb gb}                    1
         {fb vh_b}                  7
-        {fb xib_o2}                1
         {out vh_a}                 6
-        {gb out}                   1
-        {out vh_b}                 15
-        {vrg vri}                  2
-        {vbp vri}                  8
-        {vri xgmf_dd}              2
-        {vri xia_d}                1
+        {out vh_b}                 16
+        {vrg vri}                  3
+        {vbp vri}                  3
         {vri xia_s}                3
         {vri xia_o1}               3
-        {vri xib_s}                2
-        {vri xib_o1}               7
+        {vri xib_d}                3
+        {vri xib_s}                4
+        {vri xib_o1}               3
         {vbp vrg}                  2
         {vrg xgmf_s2}              4
         {vbp xgmf_s1}              18
         {vbp xgmf_s2}              12
-        {vbp vh_a}                 1
-        {vbp xia_s}                6
-        {vbp xia_o2}               5
+        {vbp xia_s}                5
+        {vbp xia_o2}               6
         {vbp xia_sb}               1
-        {gb vbp}                   6
-        {vbp xib_s}                5
-        {vbp xib_o2}               6
+        {gb vbp}                   1
+        {vbp xib_s}                9
+        {vbp xib_o1}               6
+        {vbp xib_o2}               7
         {vbp xib_sb}               2
         {xgmf_dd xgmf_s1}          15
         {xgmf_dd xgmf_s2}          2
         {xgmf_s1 xgmf_s2}          4
-        {ga vh_a}                  121
-        {ga xia_d}                 4
+        {ga vh_a}                  131
+        {ga xia_d}                 3
         {ga xia_s}                 2
-        {ga gb}                    6
+        {ga gb}                    3
         {ga vh_b}                  12
-        {ga xib_s}                 2
-        {ga xib_sb}                5
+        {ga xib_d}                 3
         {vh_a xia_d}               3
         {vh_a xia_o1}              4
-        {vh_a xia_o2}              4
-        {vh_a xia_z}               12
+        {vh_a xia_o2}              5
+        {vh_a xia_z}               10
         {vh_a xia_sb}              12
         {gb vh_a}                  6
-        {vh_a vh_b}                13
-        {vh_a xib_d}               4
-        {vh_a xib_o1}              8
+        {vh_a vh_b}                14
+        {vh_a xib_o1}              9
         {vh_a xib_o2}              1
         {vh_a xib_sb}              1
-        {xia_d xia_s}              7
+        {xia_d xia_s}              9
         {xia_d xia_o1}             7
+        {gb xia_d}                 1
         {vh_b xia_d}               2
-        {xia_d xib_d}              2
-        {xia_d xib_o1}             2
-        {xia_o1 xia_s}             7
-        {xia_s xib_s}              5
-        {xia_s xib_o1}             2
-        {xia_o1 xia_o2}            3
+        {xia_d xib_d}              1
+        {xia_d xib_o1}             1
+        {xia_o1 xia_s}             8
+        {xia_s xib_s}              1
+        {xia_o1 xia_o2}            4
         {xia_o1 xia_z}             1
-        {gb xia_o1}                4
-        {xia_o1 xib_d}             1
+        {gb xia_o1}                5
         {xia_o1 xib_o1}            7
         {vh_b xia_o2}              5
-        {xia_o2 xib_o1}            3
-        {xia_o2 xib_o2}            1
-        {xia_sb xib_sb}            2
-        {gb vh_b}                  124
+        {xia_o2 xib_o2}            3
+        {vh_b xia_sb}              1
+        {xia_sb xib_z}             1
+        {xia_sb xib_sb}            1
+        {gb vh_b}                  133
         {gb xib_d}                 4
         {gb xib_s}                 2
-        {gb xib_o1}                1
-        {vh_b xib_d}               5
+        {gb xib_o1}                6
+        {gb xib_sb}                5
+        {vh_b xib_d}               1
         {vh_b xib_o1}              4
-        {vh_b xib_o2}              6
-        {vh_b xib_z}               13
+        {vh_b xib_o2}              5
+        {vh_b xib_z}               11
         {vh_b xib_sb}              20
         {xib_d xib_s}              7
         {xib_d xib_o1}             4
         {xib_o1 xib_s}             7
-        {xib_o1 xib_o2}            5
+        {xib_o1 xib_o2}            4
         {xib_o1 xib_z}             2
     }
     resistance {
         {vh_a follower hold}       52
-        {vh_a follower comp}       43
-        {vh_a follower taps}       51
+        {vh_a follower comp}       44
+        {vh_a follower taps}       48
         {vh_a follower sink}       35
-        {vh_b follower hold}       71
+        {vh_b follower hold}       58
         {vh_b follower comp}       49
         {vh_b follower taps}       48
-        {vh_b follower sink}       65
+        {vh_b follower sink}       37
         {xgmf_s1 rdeg pair}        50
         {xgmf_s2 rdeg pair}        49
-        {ga hold pair}             224
-        {gb hold pair}             216
+        {ga hold pair}             206
+        {gb hold pair}             218
     }
     rounds {
         {round 1: the sizing from this extraction equals the drawn one}
