@@ -261,24 +261,28 @@ Findings of issue 14 (the hold loop after extraction):
        the nulling resistor, and the sizer's simulated hold margin on the wired
        schematic (The integrator amplifier, The hold loop after extraction).
      - The ``hold_margin`` row after RC extraction (at least 60 deg at every corner);
-       the sizer's simulated figure came within 1 deg of the extracted bench for five
-       sizings (0.2 deg for the committed sizing F).
+       the sizer's simulated figure came within 1 deg of the extracted bench for six
+       sizings (0.5 deg for the committed sizing G).
    * - H2
      - The full-scale step kept a limit cycle whose figure moved with the extraction's
        node numbering.
      - serious
-     - Reduced with sizing F, not fixed. The ringing that remained with sizing A at
-       64.7 deg of hold margin was a gain margin of about 3 dB near 590 MHz (the zero of
-       the nulling resistor and Cc). The sizer and the bench print the gain margin; the
-       sizer asks for 6 dB in the loop model with 165 uA for each integrator, and F keeps
-       4.2 to 5.2 dB after extraction with every other row met, but its step still rings
-       (2 to 7 LSB peak to peak late in the hold phase at tt on the up-step channels).
-       Of three sign-off runs of the design, two agree within 0.005 LSB and one reads 0.08 LSB lower at tt, from an
-       extraction that attaches the same parasitics differently on channel A (What is
-       left of settling): the held values fall on another phase of the ringing.
-     - The hold bench's gain margin in its log; the settling row in
-       ``signoff/pending`` with F's figures; the tables of The hold loop after
-       extraction.
+     - Fixed with sizing G. The ringing that remained with sizing A at 64.7 deg of
+       hold margin was a gain margin of about 3 dB near 590 MHz (the zero of the
+       nulling resistor and Cc). The sizer and the bench print the gain margin. Sizing
+       F asked 6 dB of the loop model alone and kept 4.2 to 5.2 dB after extraction;
+       its step still rang (2 to 7 LSB peak to peak late in the hold phase at tt) and
+       its settling moved by 0.08 LSB between sign-off runs, from an extraction that
+       attaches the same parasitics differently. The sizer now holds the simulated hold
+       loop to 6 dB; G keeps 6.3 to 6.9 dB after extraction, its step is quiet late in
+       the hold phase (0.3 LSB peak to peak at most), three sign-off runs give its
+       settling within 0.012 LSB of each other, and its bandwidth at slow_cold is
+       115.0 MHz (114.9 in CI), under the 121 MHz that the issue asked for, because the gain margin
+       takes a twelfth hold unit (The integrator amplifier, The gain margin in the
+       simulated loop, What is left of settling).
+     - The hold bench's gain margin in its log; the sizing report's simulated gain
+       margin; tests integrator-6.1 to 6.5; the settling row in ``signoff/pending``
+       with G's figures; the run tables of What is left of settling.
    * - H3
      - Gmf was 16 to 22 % low after extraction, partly through 90.5 and 82.1 ohm between
        the degeneration resistor and the pair sources.
@@ -308,7 +312,7 @@ Findings of issue 14 (the hold loop after extraction):
      - moderate
      - ``track_design_deg`` (62 deg) for the hold units and the steering switch, the
        row staying at 60 deg; the Miller capacitor on a 0.25 um grid.
-     - The phase_margin row (60.4 deg at fast_hot for F); tests size-3.3a and
+     - The phase_margin row (61.1 deg at fast_hot for G, 60.4 for F); tests size-3.3a and
        integrator-4.9.
 
 Found while building

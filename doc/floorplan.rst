@@ -15,7 +15,8 @@ track on a metal3 stub. From the array up:
      - sensitive nets
    * - array
      - MIM
-     - 22 hold units in BAAB columns, in a ring of dummy units
+     - the hold units of both channels (24 with sizing G) in BAAB columns, in a ring of
+       dummy units
      - ``ga``, ``gb``, ``vh_a``, ``vh_b``
    * - 1
      - n

@@ -118,10 +118,13 @@ sky130`` at b24c729). The sign held everywhere, but at fast_hot the deck left le
 two thirds of the predicted charge, outside the factor of 1.5, where the pfet's channel
 charge nearly cancels the nfet's and a small error in either is a large part of the
 rest. ``tests/charge.test`` keeps that switch as a listed miss (case charge-2.2, which
-expects the miss). With the committed sizing F (nfet 9.75 um, pfet 40 um) the deck gives
--5.795, -4.366 and -5.030 fC against -5.826, -3.771 and -4.288 fC (ratios 0.99, 1.16 and
-1.17; ``tclsh tests/charge.test`` on the working tree of issue 14, case charge-2.1).
-The wider nfet that the track design margin asks for roughly doubles the charge of A.
+expects the miss). With sizing F (nfet 9.75 um in three fingers, pfet 40 um) the deck
+gave -5.795, -4.366 and -5.030 fC against -5.826, -3.771 and -4.288 fC (ratios 0.99,
+1.16 and 1.17; ``tclsh tests/charge.test`` on the working tree of issue 14, case
+charge-2.1). With the committed sizing G (nfet 9.5 um in two fingers, pfet 40 um) it
+gives -5.575, -4.262 and -4.573 fC against -5.640, -3.642 and -4.038 fC (ratios 0.99,
+1.17 and 1.13; the same test at commit dd75cad). The wider nfet that the track design
+margin asks for roughly doubles the charge of A.
 
 Pedestal in the block
 ---------------------

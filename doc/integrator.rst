@@ -13,28 +13,36 @@ amplifier around C is a two-stage Miller amplifier with a source-follower output
      - devices (per channel)
      - bias and role
    * - input
-     - pfet_01v8_lvt pair 40/0.5, ``g`` against ``vri``; pfet_01v8_lvt tail 40/1
-     - 100 uA from ``vbp``; ``vri`` sets the virtual ground where the nfet steering
+     - pfet_01v8_lvt pair 40/0.5, ``g`` against ``vri``; pfet_01v8_lvt tail 25/1
+       (5 fingers)
+     - 62.5 uA from ``vbp``; ``vri`` sets the virtual ground where the nfet steering
        switch has 0.25 V of overdrive
    * - first-stage load
      - nfet_01v8_lvt mirror 10/0.5, diode ``d`` on the ``g`` side, output ``o1``
      - ``o1`` sits one nfet Vgs above ground
    * - second stage
-     - nfet_01v8_lvt 8/0.5 on ``o1``, pfet_01v8_lvt 16/1 current source, output ``o2``
-     - 40 uA at the mirror's current density, so ``o1`` equals ``d`` at balance
+     - nfet_01v8_lvt 32/0.5 on ``o1``, pfet_01v8_lvt 40/1 current source, output ``o2``
+     - 100 uA at the mirror's current density, so ``o1`` equals ``d`` at balance
    * - output
      - nfet_01v8_lvt follower 40/0.15; nfet_01v8 sink 140/1 on its own diode (5/1 on a
        10 uA leg)
      - 280 uA, above the 256 uA that a full-scale step drives through C
    * - boost
      - nfet_01v8 20/0.5 from ``vh`` to ground, gate on ``o1``
-     - about 15 uA at rest; several hundred uA when a large step raises ``o1``
+     - 6 to 11 uA at rest; several hundred uA when a large step raises ``o1``
    * - compensation
-     - MIM Miller capacitor 10.5 x 10.5 um from ``vh`` to ``o1`` (0.20 to 0.26 pF)
-     - gm1/Cc of 374 to 413 MHz; sized by the sizer for the hold-loop margin
+     - MIM Miller capacitor 10.25 x 10.25 um from ``vh`` through a 1.5 um
+       res_high_po_1p41 nulling resistor (562 to 688 ohm) to ``o1``
+       (0.19 to 0.25 pF)
+     - gm1/Cc of 284 to 306 MHz; sized by the sizer for the hold loop's phase and
+       gain margins
    * - hold
-     - 11 MIM units of 10 x 10 um from ``vh`` to ``g`` (1.98 to 2.57 pF)
+     - 12 MIM units of 10 x 10 um from ``vh`` to ``g`` (2.16 to 2.81 pF)
      - sized by the sizer for the track-loop margin, see below
+
+This is sizing G of issue 14 (The gain margin in the simulated loop, below); the
+figures are those of the sizing report that ``bin/blest size sky130 th`` writes at
+commit dd75cad.
 
 ``g`` up lowers the current of the ``g``-side pair device, the mirror output ``o1``
 rises, the second stage pulls ``o2`` down and ``vh`` follows. The integrator inverts,
@@ -503,7 +511,7 @@ same hold units needs more track-loop margin from elsewhere, which is the next t
 to look at.
 
 The hold loop after extraction
------------------------------
+------------------------------
 
 Issue 14 found the extracted hold loop (the integrator closed on its own hold capacitor,
 broken at the pair gate) 32 deg short of the schematic at tt, and split the loss by
@@ -570,14 +578,19 @@ named below):
      - 75.2 / 82.7 / 65.9 deg
      - 79.8 / 86.4 / 73.1 deg
      - 75.0 / 82.7 / 65.8 deg
-   * - F (committed)
+   * - F
      - tt / slow_cold / fast_hot
      - 69.8 / 77.1 / 61.5 deg
      - 73.4 / 79.5 / 68.1 deg
      - 69.8 / 77.3 / 61.7 deg
+   * - G (committed)
+     - tt / slow_cold / fast_hot
+     - 69.1 / 75.2 / 61.4 deg
+     - 73.1 / 78.1 / 68.1 deg
+     - 69.5 / 75.7 / 61.9 deg
 
-The simulated figure is within 1 deg of the extraction in every case (0.2 deg at most
-for the committed sizing F); the loop model alone reads 0 to 7 deg high, most at
+The simulated figure is within 1 deg of the extraction in every case (0.5 deg at most
+for the committed sizing G); the loop model alone reads 0 to 7 deg high, most at
 fast_hot.
 
 The gain margin
@@ -685,7 +698,7 @@ signoff/th-sky130.toml``, 8 cores):
      - 121.5 at slow_cold, 142.8 MHz at most
      - 59.87 at fast_hot, 62.36 deg at most
      - 1.68 to 2.11 LSB
-   * - F (committed)
+   * - F (committed until G)
      - 87.5 uA, 77.5 uA, 1.5 um, 11.25 um, 11, 9.75 um
      - 61 and 62 deg
      - 141.9 / 123.0 / 145.5 MHz
@@ -704,26 +717,77 @@ sizer holds to that value was within 1 deg of the extraction.
 F after extraction keeps 69.8, 77.3 and 61.7 deg of hold margin with 4.4, 4.2 and
 5.2 dB of gain margin (2.6, 2.2 and 3.9 dB for A), and the bandwidth at slow_cold is
 123.0 MHz, 12 % over the row and over the 121 MHz that issue 14 asked for. The
-committed record settled in one round of ``make wiring``.
+record settled in one round of ``make wiring``. Its step still rang, though (What is
+left of settling): the 6 dB were asked of the loop model, which reads the gain margin
+1.7 to 2.8 dB over the simulated and the extracted loop.
+
+The gain margin in the simulated loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``hold_gain_margin_db`` (6 dB) is now kept by the simulated hold loop, as
+``hold_design_deg`` is: each later pass of the sizer raises the loop model's
+gain-margin bound at each corner by what the model read over the simulation of the
+plan before, and the confirming rounds grow Cc until the simulation keeps both 61 deg
+and 6 dB (tests integrator-6.1 to 6.5; ``blest::size::calibrated_gains``). With the
+wiring record of F the search moved two tail fingers (25 uA) to the second stage: past
+the zero of the nulling resistor and Cc the loop gain sits near gm1 Rz, so a smaller
+gm1 and a larger gm2 buy the gain margin, and the track loop then needs a twelfth hold
+unit for its 62 deg. ``make wiring KIT=sky130`` settled in one round on sizing G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - tail, stage 2, null, Cc, hold units, steering nfet
+     - hold gain margin: model / sizer's simulation / extracted bench
+     - bandwidth (tt / slow_cold / fast_hot)
+     - phase margin (tt / slow_cold / fast_hot)
+     - settling
+   * - F
+     - 87.5 uA, 77.5 uA, 1.5 um, 11.25 um, 11, 9.75 um
+     - 6.6 / 4.9 / 4.4 dB at tt, 6.7 / 4.5 / 4.2 at slow_cold, 8.4 / 5.6 / 5.2 at
+       fast_hot
+     - 141.9 / 123.0 / 145.5 MHz
+     - 63.0 / 61.9 / 60.4 deg
+     - 1.59 / 1.87 / 1.92 LSB
+   * - G (committed)
+     - 62.5 uA, 100 uA, 1.5 um, 10.25 um, 12, 9.5 um
+     - 8.5 / 6.8 / 6.4 dB at tt, 8.8 / 6.5 / 6.3 at slow_cold, 9.8 / 7.0 / 6.9 at
+       fast_hot
+     - 132.0 / 115.0 / 134.2 MHz
+     - 63.4 / 62.2 / 61.1 deg
+     - 1.72 / 1.59 / 1.78 LSB
+
+G after extraction (``signoff run signoff/th-sky130.toml``, 8 cores, working tree of
+commit dd75cad) keeps 69.5, 75.7 and 61.9 deg of hold margin, 44.3 dB of integrator
+gain at slow_cold and 1.964 mA at fast_hot. The extracted gain margin is the least of
+the hold bench's six runs at each corner (its log).
+
+The bandwidth at slow_cold, 115.0 MHz, is 4.5 % over the row but under the 121 MHz that
+issue 14 asked for. The cause is the gain margin itself: with gm1 lowered for it, the
+track loop reaches its design margin only with the twelfth hold unit, which lowers
+Gmf / C by one twelfth, and gm1 / Cc falls from 316 to 296 MHz at tt. Of the sizings
+of this note only E and F reached 121 MHz at slow_cold, with 6 dB asked of the loop
+model alone; F, with 4.2 to 5.2 dB after extraction, rang.
 
 What is left of settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-F settles to 1.59, 1.87 and 1.92 LSB against a 0.5 LSB row, and two causes remain.
+G settles to 1.72, 1.59 and 1.78 LSB against a 0.5 LSB row (F: 1.59, 1.87 and
+1.92 LSB). F had two causes; G has removed the first.
 
-The first is ringing: F's gain margin of 4.2 to 5.2 dB is less than the 6 dB asked of
+The first was ringing: F's gain margin of 4.2 to 5.2 dB was less than the 6 dB asked of
 the loop model. The step deck on CI's extracted netlist of 785adf2 at tt (ngspice, 20 ps
-step, waveforms written) still rings with a period of 1.6 to 1.7 ns. From 90 to 100 ns,
-late in the hold phase that the bench reads, the two up-step channels move 2.2 and
+step, waveforms written) rang with a period of 1.6 to 1.7 ns. From 90 to 100 ns,
+late in the hold phase that the bench reads, the two up-step channels moved 2.2 and
 7.0 LSB peak to peak (the down-step channels 0.07 and 0.29 LSB), and from 180 to 199 ns
-still 6 to 8 LSB. A probe with about 6 dB after extraction (tail 75 uA, second stage
-90 uA, nulling resistor 1.0 um, Cc 11 um, twelve hold units, on A's extracted netlist)
-moved 0.2 to 0.3 LSB there, but its bandwidth at slow_cold was 111 MHz, so F trades
-part of that damping for 12 MHz of bandwidth. The held values that the bench compares
-fall on this ringing.
+still 6 to 8 LSB. The held values that the bench compares fell on this ringing. The
+same deck on the extracted netlist of G (the working-tree sign-off of dd75cad, one
+ngspice thread a corner) is quiet: from 93 to 100 ns the four channels move 0.01 to
+0.29 LSB peak to peak at the three corners, and from 190 to 199 ns 0.04 to 0.28 LSB.
 
 The second is the hold edge. On the wired schematic of sizings without sustained
-ringing (the probes above, tt), the
+ringing (the probes of More integrator current, tt), the
 held value of the up-step channel 98 ns into the bench differs from its settled held
 value by 1.7 to 2.0 LSB while its tracked value at the hold edge (74.9 ns) is already
 within 0.2 to 0.7 LSB of its settled tracked value, and the channel is quiet (0.2 LSB
@@ -732,11 +796,13 @@ compares is the other channel: at 75 ns it starts tracking a full-scale step of 
 own, at 175 ns it tracks the value it already holds. Three nanoseconds after the
 edge ``iin`` sits at 0.561 V in the first case and 0.526 V in the second, while the
 holding channel's steering switch is still turning off, so the charge that reaches its
-hold capacitor differs. The stretch rows pedestal and pedestal_spread and the
-channel-matching issue deal with the same switch and clock edges; the settling row
-stays in ``signoff/pending`` with this cause and the figures above.
+hold capacitor differs. This was measured on F's probes, not again on G; G's figures
+(1.6 to 1.8 LSB with the ringing gone) are the same size. The stretch rows pedestal
+and pedestal_spread and the channel-matching issue deal with the same switch and clock
+edges; the settling row stays in ``signoff/pending`` with this cause and the figures
+above.
 
-Three sign-off runs of this design: the working tree before commit 785adf2 (8 cores),
+Three sign-off runs of sizing F: the working tree before commit 785adf2 (8 cores),
 CI's clean clone of 785adf2 (2 cores) and a second clean clone of 785adf2 (6 cores):
 
 .. list-table::
@@ -771,6 +837,34 @@ another phase of the ringing and the settling figure moves by hundredths of an L
 the project's lessons this is a finding of the loop's margin, not noise. Supply and gain
 agree to the last digit.
 
+Three sign-off runs of sizing G: the working tree of commit dd75cad (8 cores), a clean
+clone of dd75cad (3 cores) and CI's clean clone of dd75cad (2 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - settling (tt / slow_cold / fast_hot)
+     - hold margin
+     - phase margin
+   * - working tree, 8 cores
+     - 1.7181 / 1.5855 / 1.7776 LSB
+     - 69.50 / 75.74 / 61.92 deg
+     - 63.38 / 62.16 / 61.14 deg
+   * - clean clone, 3 cores
+     - 1.7302 / 1.5861 / 1.7709 LSB
+     - 69.20 / 75.46 / 61.65 deg
+     - 63.37 / 62.14 / 61.12 deg
+   * - CI clone, 2 cores
+     - 1.7282 / 1.5838 / 1.7669 LSB
+     - 69.16 / 75.42 / 61.60 deg
+     - 63.34 / 62.12 / 61.10 deg
+
+The extraction still attaches the wiring differently from run to run (the hold margin
+moves by up to 0.34 deg, the bandwidth at slow_cold reads 114.90 MHz in CI), but with the step no longer ringing the settling figures of
+the three runs agree within 0.012 LSB at every corner, inside the 0.05 LSB that issue 14
+asked for. Supply, gain and area agree to the last digit.
+
 Runs
 ----
 
@@ -801,5 +895,11 @@ badf8b1 adds the ``sch_MHz`` column to the sizing report.
   on copies of A's and E's extracted netlists with the sign-off decks and command
   benches (``SIGNOFF_NETLIST`` and ``SIGNOFF_HEADER`` set by hand), and the settling
   split on the wired schematic of the sizer with the step deck.
+- Sizing G: ``bin/blest size sky130 th`` and ``make wiring KIT=sky130`` at commit dd75cad
+  (one round), then ``signoff run signoff/th-sky130.toml`` on that working tree
+  (8 cores), in a clean clone of dd75cad (3 cores, after ``make all``) and in CI's
+  clean clone of dd75cad (2 cores, ``.ci/run``). The quiet hold phase comes from the
+  step deck of the first of those runs, with a 20 ps step and waveforms written, one
+  ngspice thread a corner.
 - The probes are not in CI. The two earlier sizings of the attempts table were
   signed off on commits before 477927a and are not repeated here.
