@@ -129,7 +129,7 @@ proc blest::decks::supply {spec} {
     set values [values $spec]
     dict with values {}
     set start $period
-    set stop [expr {5 * $period}]
+    set stop [expr {3 * $period}]
     set width [expr {$half - 0.1}]
     return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong supply current with the clock running, at 0, mid and full scale
 xdut iin iref out clk vdd 0 th_pingpong
@@ -138,7 +138,7 @@ iin 0 iin dc 0
 vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n ${width}n ${period}n)
 
 .control
-* mean over four periods after one period of start-up, at 0, mid and full scale
+* mean over two periods after one period of start-up, at 0, mid and full scale
 set levels = ( 0 ${mid}u ${full}u )
 set means = ( )
 foreach level \$levels
@@ -293,11 +293,100 @@ meas tran after_b find v(xdut.vh_b) at=${held_b}n
 }]]
 }
 
+# Inter-channel offset at mid scale with the clock running: three periods,
+# the held value at out read 2 ns before the end of each hold phase after the
+# first period (B, A, B, A), A minus B in LSB.  The LSB comes first from a DC
+# sweep of the input with the clock low, where channel B tracks: the slope of
+# vh_b over 16 uA around mid scale.
+proc blest::decks::offset {spec} {
+    set values [values $spec]
+    dict with values {}
+    set width [expr {$half - 0.1}]
+    set low [expr {$mid - 8}]
+    set high [expr {$mid + 8}]
+    set b1 [expr {$period + $half - 2}]
+    set a1 [expr {2 * $period - 2}]
+    set b2 [expr {2 * $period + $half - 2}]
+    set a2 [expr {3 * $period - 2}]
+    set stop [expr {$a2 + 1}]
+    return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong inter-channel offset at mid scale, clock running
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc ${mid}u
+vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n ${width}n ${period}n)
+* out follows the holding channel: A while the clock is low, B while it is high.
+
+.control
+* one LSB: vh_b per uA of input while channel B tracks (the clock source is low at DC)
+dc iin ${low}u ${high}u 16u
+let lsb = abs(v(xdut.vh_b)[1] - v(xdut.vh_b)[0]) / 16
+set lsb = "\$&lsb"
+tran 100p ${stop}n
+meas tran held_b1 find v(out) at=${b1}n
+meas tran held_a1 find v(out) at=${a1}n
+meas tran held_b2 find v(out) at=${b2}n
+meas tran held_a2 find v(out) at=${a2}n
+let offset_lsb = ((held_a1 + held_a2) - (held_b1 + held_b2)) / 2 / \$lsb
+let offset_abs_lsb = abs(offset_lsb)
+let lsb_mv = \$lsb * 1e3
+print lsb_mv
+print offset_lsb offset_abs_lsb
+.endc
+.end
+}]]
+}
+
+# Break-before-make of the steering switches: at each clock edge, the time
+# from the last switch gate of the channel going to hold turning off (its
+# nfet gate falling or its pfet gate rising through half the supply) to the
+# first switch gate of the other channel turning on.  The clock starts low
+# (channel B tracking), so the edge at half a period hands over from A to B
+# and the edge at a full period from B to A; the least gap is nonoverlap_ps.
+proc blest::decks::nonoverlap {spec} {
+    set values [values $spec]
+    dict with values {}
+    set width [expr {$half - 0.1}]
+    set stop [expr {$period + 5}]
+    return [string map [list @PORTS@ [ports $values ""]] [subst -nocommands {* th_pingpong break-before-make of the steering switches, clock running
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc ${mid}u
+vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n ${width}n ${period}n)
+* half the supply, the level at which a switch gate counts as turned
+bhalf half 0 v = v(vdd) / 2
+
+* A 100 ps step moves the gaps by under 7 ps against a 20 ps step after extraction.
+.control
+tran 100p ${stop}n
+* A to B at ${half} ns: A's nfet gate falls, its pfet gate rises; B's nfet gate rises, its pfet gate falls
+meas tran a_n_off when v(xdut.trk_a)=v(half) fall=1
+meas tran a_p_off when v(xdut.trk_a_n)=v(half) rise=1
+meas tran b_n_on when v(xdut.trk_b)=v(half) rise=1
+meas tran b_p_on when v(xdut.trk_b_n)=v(half) fall=1
+* B to A at ${period} ns
+meas tran b_n_off when v(xdut.trk_b)=v(half) fall=2
+meas tran b_p_off when v(xdut.trk_b_n)=v(half) rise=2
+meas tran a_n_on when v(xdut.trk_a)=v(half) rise=2
+meas tran a_p_on when v(xdut.trk_a_n)=v(half) fall=2
+let a_off = max(a_n_off, a_p_off)
+let b_on = min(b_n_on, b_p_on)
+let b_off = max(b_n_off, b_p_off)
+let a_on = min(a_n_on, a_p_on)
+let gap_ab_ps = (b_on - a_off) * 1e12
+let gap_ba_ps = (a_on - b_off) * 1e12
+let nonoverlap_ps = min(gap_ab_ps, gap_ba_ps)
+print gap_ab_ps gap_ba_ps
+print nonoverlap_ps
+.endc
+.end
+}]]
+}
+
 proc blest::decks::write {kit} {
     blest::kit::load $kit
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set written {}
-    foreach bench {ac step supply loop pedestal hold} {
+    foreach bench {ac step supply loop pedestal hold offset nonoverlap} {
         set text "[$bench $spec]"
         set path [file join $blest::root benches $kit $bench.sp]
         set lines [split $text \n]

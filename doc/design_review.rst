@@ -315,6 +315,74 @@ Findings of issue 14 (the hold loop after extraction):
      - The phase_margin row (61.1 deg at fast_hot for G, 60.4 for F); tests size-3.3a and
        integrator-4.9.
 
+The rows that issue 15 (channel matching) had to cover, and its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - A new layout leaves the wiring record of the old one standing: its digest is of
+       the sizing record, which a layout change alone does not touch.
+     - serious
+     - Not fixed in the check. Issue 15 changed the layout and ran ``make wiring
+       KIT=sky130`` again (two rounds; the degeneration resistor went from 1.17 to
+       1.16 um), but ``make check-wiring`` would not have failed without it.
+     - Listed miss: a digest of the layout scripts in the record is the next step.
+   * - R14
+     - ``offset_corners`` alone allows 1 LSB at every corner, and the samples run at tt
+       only, so the plan's split of the offset (0.3 LSB systematic, 0.7 LSB random) was
+       not checked.
+     - serious
+     - Project rows ``offset_systematic`` (0.3 LSB at every corner, no mismatch) and
+       ``offset_random`` (0.7 LSB at 3 sigma over the 30 samples).
+     - The offset bench and ``tests/decks.test`` (decks-1.1 to 1.5); Channel matching.
+   * - R15
+     - Break-before-make held only because the nfet gate moves last and the other
+       channel's NOR waits on it; at fast_hot the pfet still conducts, so tt and
+       slow_cold alone would not show a short.
+     - serious
+     - Each NOR takes the nfet gate of the other channel, the gate that moves last;
+       ``trk_a_n`` and ``trk_b_n`` carry labels; the nonoverlap bench and row (at least
+       100 ps at every corner after extraction). Whether the nfet should open before
+       the pfet gate moves was not decided by simulation (Channel matching, The order
+       of the switch edges).
+     - The ``nonoverlap`` row; ``tests/decks.test`` (decks-2.1 to 2.6).
+   * - M1
+     - After extraction channel A held 7.24 LSB over channel B at tt (sizing G): clock
+       tracks and spines ran beside Gmf's internal nodes and the bias lines, and the
+       clock nets' stubs ran beside the analog stubs of the switches.
+     - serious
+     - A clock track or spine never beside an analog one (spines three pitches
+       apart), clock nets on the lowest tracks of each channel (Channel matching,
+       Systematic offset after extraction; The floorplan).
+     - The ``offset_systematic`` row (0.3 LSB at every corner); the clock table of
+       ``bin/blest caps`` (``tests/parasitics.test``, parasitics-2.1 to 2.4).
+   * - M2
+     - 0.38 fF from two clock nets onto ``iref``, the gate of the pedestal sink, made
+       1.0 LSB of offset at slow_cold.
+     - serious
+     - 4 um of empty row between the bias devices and the clock generator.
+     - The ``offset_systematic`` row.
+   * - M3
+     - The switches of both channels stood in one order, so one channel's ``g`` track
+       passed over the other's clock gate stub (0.18 fF, 0.36 LSB at fast_hot).
+     - moderate
+     - The switches of A left of the middle, those of B right of it and mirrored.
+     - The ``offset_systematic`` row.
+   * - M4
+     - The random offset is 1.87 LSB sigma after extraction at tt (1.34 on the
+       schematic): about 0.25 to 0.30 LSB per mV of threshold shift in the integrator's
+       input pair and mirror, through the output conductance at ``iin``.
+     - serious
+     - Not fixed; the matching budget of issue 15 is not built.
+     - The ``offset`` and ``offset_random`` rows in ``signoff/pending``.
+
 Found while building
 --------------------
 

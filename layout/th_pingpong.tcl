@@ -13,7 +13,7 @@ namespace eval floor {
     variable top th_pingpong
     variable built {}                               ;# device abstracts by cell name
     variable ports {iin iref out clk vdd vss}
-    variable probes {vh_a vh_b ga gb trk_a trk_b}
+    variable probes {vh_a vh_b ga gb trk_a trk_b trk_a_n trk_b_n}
     variable wide {vdd vss}                         ;# double tracks and trunks
     variable sensitive {iin ga gb vh_a vh_b}        ;# spines placed first
     variable b_outer {integ.pair}                   ;# ABBA rows drawn BAAB, to even out ga and gb
@@ -27,7 +27,9 @@ proc floor::cell_name {role fingers} {
     return th_[string map {. _} $role]_$fingers
 }
 
-proc floor::mos {role fingers nets} {
+# A mirrored piece has its source stub on the right and its gate stub on the
+# left, so that two pieces can face each other.
+proc floor::mos {role fingers nets {mirror 0}} {
     variable record
     variable built
     set device [blest::record::device $record $role]
@@ -37,8 +39,9 @@ proc floor::mos {role fingers nets} {
         dict set built $cell [kit::mos $cell [dict get $device model] [dict get $device w] \
             [dict get $device l] $fingers [expr {2 * $pitch + 0.8}]]
     }
+    set side [expr {$mirror ? -1 : 1}]
     return [dict create abstract [dict get $built $cell] nets $nets \
-        stubs [dict create s [expr {-$pitch}] d 0 g $pitch]]
+        stubs [dict create s [expr {-$side * $pitch}] d 0 g [expr {$side * $pitch}]]]
 }
 
 proc floor::resistor {role nets} {
@@ -224,22 +227,26 @@ proc floor::bias_p {} {
 }
 
 # SWITCHES
+# The switches that the track phase of A drives stand left of the middle and
+# those of B right of it, mirrored, with the two steering switches facing each
+# other on iin.  Each channel's g and vh then meet the other channel's clock
+# lines as the other's meet its own.
 proc floor::switches {type} {
     set list {
-        steer  iin  ga  trk_a trk_a_n
-        steer  iin  gb  trk_b trk_b_n
-        fbsel  vh_a fb  trk_a trk_a_n
-        fbsel  vh_b fb  trk_b trk_b_n
-        outsel vh_a out trk_b trk_b_n
-        outsel vh_b out trk_a trk_a_n
+        outsel vh_b out trk_a trk_a_n 0
+        fbsel  vh_a fb  trk_a trk_a_n 0
+        steer  iin  ga  trk_a trk_a_n 0
+        steer  iin  gb  trk_b trk_b_n 1
+        fbsel  vh_b fb  trk_b trk_b_n 1
+        outsel vh_a out trk_b trk_b_n 1
     }
     set pieces {}
-    foreach {block a b on off} $list {
+    foreach {block a b on off mirror} $list {
         set role $block.$type
         if {$type eq "n"} {
-            lappend pieces [mos $role [fingers $role] [pins $a $on $b]]
+            lappend pieces [mos $role [fingers $role] [pins $a $on $b] $mirror]
         } else {
-            lappend pieces [mos $role [fingers $role] [pins $a $off $b]]
+            lappend pieces [mos $role [fingers $role] [pins $a $off $b] $mirror]
         }
     }
     return $pieces
@@ -247,6 +254,13 @@ proc floor::switches {type} {
 
 # CLOCK PHASES
 # Nets inside the generator carry the prefix ck; the phases are top nets.
+# An empty stretch of row keeps the generator's devices away from the bias
+# devices beside it, whose iref gate feeds the pedestal sink: a few tenths of
+# a femtofarad from a clock net onto iref move the held value by an LSB.
+proc floor::space {width} {
+    return [dict create space $width]
+}
+
 proc floor::clock {type} {
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set pieces {}
@@ -393,8 +407,8 @@ proc floor::rows {} {
             [integrator integ.mirror] [integrator integ.boost] [compensation]]] \
         [dict create type p pieces [concat [switches p] [integrator integ.load] [integrator integ.pair] \
             [integrator integ.tail] [integrator integ.sinkleg]]] \
-        [dict create type p pieces [concat [gmf_p] [bias_p] [clock p]]] \
-        [dict create type n pieces [concat [gmf_n] [gmf_resistor] [bias_n] [clock n]]]]
+        [dict create type p pieces [concat [gmf_p] [bias_p] [list [space 4.0]] [clock p]]] \
+        [dict create type n pieces [concat [gmf_n] [gmf_resistor] [bias_n] [list [space 4.0]] [clock n]]]]
 
     # every integrator role that the netlist gives dummies must have a row here
     set drawn {integ.tail integ.pair integ.mirror integ.drive integ.load integ.follower
@@ -417,6 +431,10 @@ proc floor::lay_row {row} {
     set pins {}
     set blocks {}
     foreach piece [dict get $row pieces] {
+        if {[dict exists $piece space]} {
+            set x [expr {$x + [dict get $piece space]}]
+            continue
+        }
         set abstract [dict get $piece abstract]
         lassign [dict get $abstract bbox] x1 y1 x2 y2
         set width [expr {max($x2 - $x1, 2 * [kit::rule stub_pitch] + 0.8)}]
@@ -473,7 +491,8 @@ proc floor::spine_level {} {
 # row high.  Its vias must stay clear of the stubs from the rows named in
 # checked, unless they land on a stub of the same net, the rows it crosses must have no capacitor piece there
 # (their top plates rise on metal4), and every spine placed so far whose
-# channels overlap its own keeps the pitch.
+# channels overlap its own keeps the pitch, three pitches between a clock
+# spine and an analog one.
 proc floor::spine_free {x net rows checked low high placed} {
     set clear [expr {[kit::rule stub_width] / 2.0 + [kit::via_pad 3 [spine_level]] + 0.35}]
     set pitch 0.9
@@ -495,7 +514,8 @@ proc floor::spine_free {x net rows checked low high placed} {
     }
     foreach other $placed {
         lassign $other other_net other_x other_low other_high
-        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $pitch} {
+        set need [expr {[apart $net $other_net] ? 3 * $pitch : $pitch}]
+        if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $need} {
             return 0
         }
     }
@@ -593,16 +613,25 @@ proc floor::side {net} {
     return ""
 }
 
-# A clock phase and a sensitive net never run side by side.
+# A clock net (clk, the track phases and the generator's own nets) runs
+# beside another clock net or a supply only, never beside an analog net.
+proc floor::clock_pattern {} {
+    return {^(clk|trk_[ab](_n)?|ck\..*)$}
+}
+
 proc floor::apart {first second} {
-    variable sensitive
-    set clock {^(clk|trk_[ab](_n)?|ck\..*)$}
-    return [expr {([regexp $clock $first] && $second in $sensitive)
-        || ([regexp $clock $second] && $first in $sensitive)}]
+    set clock [clock_pattern]
+    set quiet [list vdd vss ""]
+    foreach {one other} [list $first $second $second $first] {
+        if {[regexp $clock $one] && ![regexp $clock $other] && $other ni $quiet} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Left-edge track assignment: a net takes the lowest free track (two for a
-# wide net) whose last span ends short of its own.  A net of one integrator
+# wide net) whose last span ends short of its own; the clock nets go first.  A net of one integrator
 # never takes over a track from the other's, so that it does not end up
 # beside the other's nets further along the channel.
 proc floor::tracks {pins trunks {extra {}}} {
@@ -622,7 +651,11 @@ proc floor::tracks {pins trunks {extra {}}} {
         }
     }
 
+    # clock nets first, so that they take the lowest tracks and their stubs
+    # stay short beside the analog stubs of the same pieces
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    set order [concat [lsearch -all -inline -regexp -index 0 $order [clock_pattern]] \
+        [lsearch -all -inline -not -regexp -index 0 $order [clock_pattern]]]
     set ends {}
     set owners {}
     set result {}

@@ -13,7 +13,7 @@ set record {
         bias.rgdiode       {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 16}
         pedestal.sink      {model sky130_fd_pr__nfet_01v8 w 4 l 1 nf 4}
         gmf.tail           {model sky130_fd_pr__pfet_01v8_lvt w 10 l 1 nf 16}
-        gmf.rdeg           {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.17}
+        gmf.rdeg           {model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.16}
         gmf.pair           {model sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 10}
         gmf.mirror         {model sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 16}
         integ.tail         {model sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 5}

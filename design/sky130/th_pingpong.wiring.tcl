@@ -3,118 +3,129 @@ set wiring {
     kit        sky130
     cell       th_pingpong
     source     extraction
-    digest     9f34438d5ff4876d2bb16afd308e330819b2a6d42c35d284e0f979ccfbac7732
+    digest     df49e34abad612645a2b2fc673df77da63dbc526a5e24df4c0dd6a36c75ff963
     totals {
-        iin                        138
-        fb                         68
-        out                        43
-        vri                        53
-        vrg                        54
-        vbp                        176
-        xgmf_dd                    87
-        xgmf_s1                    70
-        xgmf_s2                    67
+        iin                        142
+        fb                         76
+        out                        49
+        vri                        60
+        vrg                        55
+        vbp                        173
+        xgmf_dd                    91
+        xgmf_s1                    75
+        xgmf_s2                    71
         ga                         215
-        vh_a                       322
-        xia_d                      44
-        xia_s                      41
+        vh_a                       323
+        xia_d                      45
+        xia_s                      42
         xia_o1                     67
-        xia_o2                     54
+        xia_o2                     49
         xia_z                      15
-        xia_sb                     69
+        xia_sb                     67
         gb                         219
-        vh_b                       331
-        xib_d                      41
+        vh_b                       330
+        xib_d                      43
         xib_s                      42
         xib_o1                     75
-        xib_o2                     45
-        xib_z                      17
-        xib_sb                     62
+        xib_o2                     50
+        xib_z                      16
+        xib_sb                     61
     }
     couplings {
-        {fb iin}                   1
-        {iin vri}                  3
-        {iin vrg}                  7
+        {fb iin}                   10
+        {iin vri}                  5
+        {iin vrg}                  8
         {iin vbp}                  1
         {iin xgmf_dd}              12
         {iin xgmf_s1}              1
-        {iin xgmf_s2}              16
+        {iin xgmf_s2}              17
         {ga iin}                   14
-        {iin vh_a}                 10
-        {iin xia_o2}               5
+        {iin vh_a}                 2
+        {iin xia_o2}               1
         {iin xia_sb}               9
-        {gb iin}                   9
+        {gb iin}                   10
         {iin vh_b}                 1
-        {iin xib_o2}               1
-        {fb out}                   9
-        {fb vbp}                   6
-        {fb xgmf_dd}               4
-        {fb xgmf_s1}               4
-        {fb xgmf_s2}               5
-        {fb vh_a}                  7
-        {fb xia_sb}                9
-        {fb vh_b}                  7
+        {iin xib_o2}               4
+        {fb out}                   11
+        {fb vbp}                   1
+        {fb xgmf_dd}               5
+        {fb xgmf_s1}               10
+        {fb xgmf_s2}               1
+        {fb vh_a}                  9
+        {fb vh_b}                  9
         {out vh_a}                 6
-        {out vh_b}                 16
-        {vrg vri}                  3
-        {vbp vri}                  3
+        {out xia_o2}               1
+        {out vh_b}                 17
+        {out xib_sb}               1
+        {vrg vri}                  2
+        {vbp vri}                  4
+        {vri xgmf_dd}              1
+        {ga vri}                   1
+        {vri xia_d}                1
         {vri xia_s}                3
         {vri xia_o1}               3
+        {gb vri}                   4
         {vri xib_d}                3
-        {vri xib_s}                4
+        {vri xib_s}                3
         {vri xib_o1}               3
         {vbp vrg}                  2
         {vrg xgmf_s2}              4
-        {vbp xgmf_s1}              18
-        {vbp xgmf_s2}              12
-        {vbp xia_s}                5
-        {vbp xia_o2}               6
+        {vbp xgmf_dd}              1
+        {vbp xgmf_s1}              19
+        {vbp xgmf_s2}              17
+        {vbp xia_s}                8
+        {vbp xia_o1}               1
+        {vbp xia_o2}               8
         {vbp xia_sb}               1
-        {gb vbp}                   1
-        {vbp xib_s}                9
+        {vbp xib_s}                4
         {vbp xib_o1}               6
-        {vbp xib_o2}               7
-        {vbp xib_sb}               2
-        {xgmf_dd xgmf_s1}          15
-        {xgmf_dd xgmf_s2}          2
+        {vbp xib_o2}               5
+        {vbp xib_sb}               1
+        {xgmf_dd xgmf_s1}          16
+        {xgmf_dd xgmf_s2}          6
         {xgmf_s1 xgmf_s2}          4
-        {ga vh_a}                  131
-        {ga xia_d}                 3
-        {ga xia_s}                 2
-        {ga gb}                    3
+        {ga vh_a}                  133
+        {ga xia_d}                 4
+        {ga xia_s}                 3
+        {ga xia_o1}                5
+        {ga gb}                    4
         {ga vh_b}                  12
         {ga xib_d}                 3
+        {ga xib_s}                 1
         {vh_a xia_d}               3
         {vh_a xia_o1}              4
         {vh_a xia_o2}              5
         {vh_a xia_z}               10
-        {vh_a xia_sb}              12
-        {gb vh_a}                  6
-        {vh_a vh_b}                14
-        {vh_a xib_o1}              9
-        {vh_a xib_o2}              1
+        {vh_a xia_sb}              22
+        {gb vh_a}                  5
+        {vh_a vh_b}                13
+        {vh_a xib_o1}              8
+        {vh_a xib_o2}              2
         {vh_a xib_sb}              1
-        {xia_d xia_s}              9
-        {xia_d xia_o1}             7
-        {gb xia_d}                 1
+        {xia_d xia_s}              7
+        {xia_d xia_o1}             4
+        {gb xia_d}                 4
         {vh_b xia_d}               2
         {xia_d xib_d}              1
+        {xia_d xib_s}              2
         {xia_d xib_o1}             1
         {xia_o1 xia_s}             8
         {xia_s xib_s}              1
-        {xia_o1 xia_o2}            4
+        {xia_o1 xia_o2}            6
         {xia_o1 xia_z}             1
-        {gb xia_o1}                5
+        {xia_o1 xib_d}             1
         {xia_o1 xib_o1}            7
-        {vh_b xia_o2}              5
-        {xia_o2 xib_o2}            3
+        {vh_b xia_o2}              4
+        {xia_o2 xib_o1}            1
+        {xia_o2 xib_o2}            1
         {vh_b xia_sb}              1
         {xia_sb xib_z}             1
-        {xia_sb xib_sb}            1
-        {gb vh_b}                  133
-        {gb xib_d}                 4
-        {gb xib_s}                 2
-        {gb xib_o1}                6
+        {xia_sb xib_sb}            2
+        {gb vh_b}                  132
+        {gb xib_d}                 5
+        {gb xib_s}                 3
+        {gb xib_o1}                1
+        {gb xib_o2}                3
         {gb xib_sb}                5
         {vh_b xib_d}               1
         {vh_b xib_o1}              4
@@ -130,18 +141,19 @@ set wiring {
     resistance {
         {vh_a follower hold}       52
         {vh_a follower comp}       44
-        {vh_a follower taps}       48
+        {vh_a follower taps}       46
         {vh_a follower sink}       35
         {vh_b follower hold}       58
         {vh_b follower comp}       49
-        {vh_b follower taps}       48
+        {vh_b follower taps}       46
         {vh_b follower sink}       37
-        {xgmf_s1 rdeg pair}        50
-        {xgmf_s2 rdeg pair}        49
+        {xgmf_s1 rdeg pair}        51
+        {xgmf_s2 rdeg pair}        50
         {ga hold pair}             206
-        {gb hold pair}             218
+        {gb hold pair}             214
     }
     rounds {
-        {round 1: the sizing from this extraction equals the drawn one}
+        {round 1: gmf.rdeg model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.17 -> model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.16}
+        {round 2: the sizing from this extraction equals the drawn one}
     }
 }

@@ -17,7 +17,7 @@ The held voltage is Iin / Gmf and the track bandwidth is Gmf / (2 pi C). Gmf is 
 | vdd | supply | 1.8 V |
 | vss | ground | |
 
-The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `trk_a`, `trk_b` (track phases) are labelled in the layout's top cell, so that benches can probe them after extraction.
+The nets `vh_a`, `vh_b` (follower outputs), `ga`, `gb` (integrator inputs) and `trk_a`, `trk_b`, `trk_a_n`, `trk_b_n` (the switches' gate lines) are labelled in the layout's top cell, so that benches can probe them after extraction.
 
 Blocks of the SKY130 cell:
 
@@ -44,7 +44,7 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
       -> bin/blest sweep sky130        device tables in build/sky130/tables
       -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
       -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
-      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal,hold}.sp
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal,hold,offset,nonoverlap}.sp
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
     make wiring KIT=sky130: size, netlist, layout, signoff extract, bin/blest wiring, size again (at most 3 rounds)
@@ -67,7 +67,9 @@ The pedestal bench, `bin/blest pedestal sky130`, is a command bench too. It runs
 | pedestal_spread_lsb | largest change of one channel's pedestal over the three levels |
 | pedestal_mismatch_lsb | channel A minus channel B at 128 uA, signed |
 
-Two more commands check the sizer and the layout outside sign-off. `bin/blest charge sky130` simulates the sized steering switch alone at every corner and compares the charge it leaves on a capacitor of the hold value with the sizer's model. `tests/charge.test` runs it on the sizing's switch, where the two agree within a factor of 1.5, and on an earlier switch whose halves nearly cancel at fast_hot, where the model misses: that case expects the miss and is listed as one (see The hold switch in doc/). `bin/blest caps NETLIST` sums the extracted capacitance on `iin`, `ga`, `gb`, `vh_a` and `vh_b` and the couplings between the two channels.
+Two more commands check the sizer and the layout outside sign-off. `bin/blest charge sky130` simulates the sized steering switch alone at every corner and compares the charge it leaves on a capacitor of the hold value with the sizer's model. `tests/charge.test` runs it on the sizing's switch, where the two agree within a factor of 1.5, and on an earlier switch whose halves nearly cancel at fast_hot, where the model misses: that case expects the miss and is listed as one (see The hold switch in doc/). `bin/blest caps NETLIST` sums the extracted capacitance on `iin`, `ga`, `gb`, `vh_a` and `vh_b` and the couplings between the two channels, and prints the clock table: each clock net's coupling to each analog net, channel A beside channel B (see The floorplan and Channel matching in doc/).
+
+The offset bench holds the input at 128 uA for three clock periods and reads `out`, which follows the holding channel, late in each hold phase: `offset_lsb` is channel A minus channel B (signed, in the LSB of a DC sweep of the input) and `offset_abs_lsb` its magnitude. The rows `offset_systematic` (0.3 LSB at every corner) and `offset_random` (0.7 LSB at 3 sigma over 30 mismatch samples at tt) split the specification's offset as the plan does. The nonoverlap bench prints the least gap, at either clock edge, from the last switch gate of the channel going to hold turning off to the first of the other channel turning on (half-supply crossings); the row `nonoverlap` asks for 100 ps. `tests/decks.test` runs both decks on ideal stand-ins with known offsets and edges.
 
 | folder | contents |
 |---|---|
