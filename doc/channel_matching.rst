@@ -164,6 +164,8 @@ Runs
   signoff/th-sky130.toml`` on the working tree of issue 15 (8 cores), twice: the
   figures above are the second run's, with the supply bench at three periods and the
   nonoverlap bench at a 100 ps step; the first run differed in those two benches only.
+  ``make wiring KIT=sky130`` ran once more after that for the record's new layout
+  digest (one round; the sizing, the netlist and the layout stayed as they were).
   CI's clean clone of the commit that carries this note gives the figures of the
   closing note of issue 15.
 

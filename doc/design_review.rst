@@ -330,10 +330,15 @@ The rows that issue 15 (channel matching) had to cover, and its findings:
      - A new layout leaves the wiring record of the old one standing: its digest is of
        the sizing record, which a layout change alone does not touch.
      - serious
-     - Not fixed in the check. Issue 15 changed the layout and ran ``make wiring
-       KIT=sky130`` again (two rounds; the degeneration resistor went from 1.17 to
-       1.16 um), but ``make check-wiring`` would not have failed without it.
-     - Listed miss: a digest of the layout scripts in the record is the next step.
+     - The record also holds the SHA-256 digest of the layout scripts
+       (``layout/th_pingpong.tcl`` and the kit's layout file), and ``make
+       check-wiring`` fails when it is not theirs or is missing. Issue 15 changed the
+       layout and ran ``make wiring KIT=sky130`` again (two rounds; the degeneration
+       resistor went from 1.17 to 1.16 um), then once more for the new key (one round,
+       the same figures).
+     - ``make check-wiring`` in CI; ``tests/wiring.test`` (wiring-5.5, one changed byte
+       of either layout script makes the record stale; 5.6, a record without the
+       layout digest fails; 5.7, a garbled digest and a missing script fail).
    * - R14
      - ``offset_corners`` alone allows 1 LSB at every corner, and the samples run at tt
        only, so the plan's split of the offset (0.3 LSB systematic, 0.7 LSB random) was

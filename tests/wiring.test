@@ -218,6 +218,7 @@ test wiring-5.4 {a fresh record passes the check, one changed byte of the sizing
     set copy [file join $scratch th_pingpong.tcl]
     file copy -force $record $copy
     set wiring [dict create kit sky130 cell th_pingpong source extraction digest [blest::wiring::digest $copy] \
+        layout [blest::wiring::layout_digest [blest::wiring::layout_files sky130]] \
         totals {ga 56.6} couplings {} resistance {{ga hold pair} 49.7}]
     set path [file join $scratch fresh.wiring.tcl]
     blest::write_file $path [blest::wiring::format $wiring pingpong.spice]
@@ -227,6 +228,60 @@ test wiring-5.4 {a fresh record passes the check, one changed byte of the sizing
     close $channel
     list $fresh [lindex [failure {blest::wiring::check sky130 $copy $path}] 0]
 } -result {extraction BLEST}
+
+# A record is stale when the layout scripts changed, the sizing record not.
+proc layout_copies {} {
+    set copies {}
+    foreach path [blest::wiring::layout_files sky130] {
+        set copy [file join $::scratch layout-[file tail $path]]
+        file copy -force $path $copy
+        lappend copies $copy
+    }
+    return $copies
+}
+
+proc record_for {layouts {name layout.wiring.tcl}} {
+    set wiring [dict create kit sky130 cell th_pingpong source extraction digest [blest::wiring::digest $::record] \
+        layout [blest::wiring::layout_digest $layouts] totals {ga 56.6} couplings {} resistance {{ga hold pair} 49.7}]
+    set path [file join $::scratch $name]
+    blest::write_file $path [blest::wiring::format $wiring pingpong.spice]
+    return $path
+}
+
+test wiring-5.5 {one changed byte of either layout script makes a record stale, naming both digests} -body {
+    set result {}
+    foreach index {0 1} {
+        set copies [layout_copies]
+        set path [record_for $copies]
+        lappend result [dict get [blest::wiring::check sky130 $record $path 1 $copies] source]
+        set channel [open [lindex $copies $index] a]
+        puts -nonewline $channel " "
+        close $channel
+        lappend result [string match "stale wiring record $path: layout digest * is not that of*; run make wiring KIT=sky130" \
+            [lindex [failure {blest::wiring::check sky130 $record $path 1 $copies}] 1]]
+    }
+    set result
+} -result {extraction 1 extraction 1}
+
+test wiring-5.6 {a record from an extraction without a layout digest fails the check} -body {
+    set wiring [dict create kit sky130 cell th_pingpong source extraction digest [blest::wiring::digest $record] \
+        totals {ga 56.6} couplings {} resistance {{ga hold pair} 49.7}]
+    set path [file join $scratch nolayout.wiring.tcl]
+    blest::write_file $path [blest::wiring::format $wiring pingpong.spice]
+    failure {blest::wiring::check sky130 $record $path}
+} -result [list BLEST "[file join $scratch nolayout.wiring.tcl]: wiring record has no layout digest; run make wiring KIT=sky130"]
+
+test wiring-5.7 {a garbled layout digest fails on loading, a missing layout script on checking} -body {
+    set copies [layout_copies]
+    set path [record_for $copies garbled_layout.wiring.tcl]
+    set text [blest::read_file $path]
+    regsub {layout     [0-9a-f]{64}} $text {layout     0123xyz} text
+    set garbled [file join $scratch garbled_layout.wiring.tcl]
+    blest::write_file $garbled $text
+    list [failure {blest::wiring::load $garbled sky130}] \
+        [failure {blest::wiring::check sky130 $record [record_for $copies] 1 [list [file join $scratch none.tcl]]}]
+} -result [list [list BLEST "[file join $scratch garbled_layout.wiring.tcl]: layout '0123xyz' is not a sha256 in hex"] \
+    [list BLEST "cannot read [file join $scratch none.tcl]"]]
 
 # REFUSED RECORDS
 

@@ -4,6 +4,7 @@ set wiring {
     cell       th_pingpong
     source     extraction
     digest     df49e34abad612645a2b2fc673df77da63dbc526a5e24df4c0dd6a36c75ff963
+    layout     481948fd57bc9ba4fea929f42f60301013207d2ba0c37b90378da6ac9dd93298
     totals {
         iin                        142
         fb                         76
@@ -153,7 +154,6 @@ set wiring {
         {gb hold pair}             214
     }
     rounds {
-        {round 1: gmf.rdeg model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.17 -> model sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.16}
-        {round 2: the sizing from this extraction equals the drawn one}
+        {round 1: the sizing from this extraction equals the drawn one}
     }
 }

@@ -49,7 +49,7 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
       -> signoff run signoff/th-sky130.toml
     make wiring KIT=sky130: size, netlist, layout, signoff extract, bin/blest wiring, size again (at most 3 rounds)
 
-The sizer reads the wiring record `design/sky130/th_pingpong.wiring.tcl`, written by `make wiring KIT=sky130` (`bin/blest rewire sky130`) from the RC extraction that `signoff extract` makes of the drawn layout: per-net capacitance to ground, the couplings between named nets and the resistance between named pins (the follower to the hold capacitor, the Miller capacitor, the switch taps and the sink; the hold capacitor plates to the pair gate; the degeneration resistor to the pair sources), rounded to 1 fF and 1 ohm, with the SHA-256 digest of the sizing record whose layout it read. `make wiring` sizes, draws, extracts and sizes again, at most three rounds, until the sizing record no longer changes, and records the rounds in the file; a drawn sizing that still meets every margin with the wiring of its own extraction is kept. `make check-wiring` (part of `make check`) fails when the record's digest is not that of the sizing record that `make size` has just written. A kit with no extraction yet starts from its allowance file (`th_pingpong.allowance.tcl`, estimates).
+The sizer reads the wiring record `design/sky130/th_pingpong.wiring.tcl`, written by `make wiring KIT=sky130` (`bin/blest rewire sky130`) from the RC extraction that `signoff extract` makes of the drawn layout: per-net capacitance to ground, the couplings between named nets and the resistance between named pins (the follower to the hold capacitor, the Miller capacitor, the switch taps and the sink; the hold capacitor plates to the pair gate; the degeneration resistor to the pair sources), rounded to 1 fF and 1 ohm, with the SHA-256 digests of the sizing record whose layout it read and of the layout scripts that drew it (`layout/th_pingpong.tcl` and the kit's `layout/kit/sky130.tcl`). `make wiring` sizes, draws, extracts and sizes again, at most three rounds, until the sizing record no longer changes, and records the rounds in the file; a drawn sizing that still meets every margin with the wiring of its own extraction is kept. `make check-wiring` (part of `make check`) fails when the record's digest is not that of the sizing record that `make size` has just written, or its layout digest not that of the layout scripts. A kit with no extraction yet starts from its allowance file (`th_pingpong.allowance.tcl`, estimates).
 
 The sizer's loop model is a small-signal network of each integrator with its junctions, gate capacitances, the recorded wiring (couplings kept as couplings) and the `vh` wire resistance, broken by double injection as the benches are. It chooses the split of the integrator current between the input tail and the second stage, the nulling resistor and Cc for at least 60 deg of hold margin and 6 dB of hold gain margin in the model at every corner, then simulates the hold loop (the hold bench below) on the schematic with the recorded wiring as lumped elements, and sizes again, with the model's bounds raised at each corner by what the model read over that simulation, until the simulation keeps 61 deg (`hold_design_deg`) and 6 dB (`hold_gain_margin_db`). Hold units and the steering switch are chosen for 62 deg of track-loop margin in the model (`track_design_deg`), because the model reads that loop about 1 deg high at fast_hot; the rows themselves stay at 60 deg. The degeneration resistor is shortened by the recorded wiring to the pair sources.
 
