@@ -80,6 +80,13 @@ extracted netlist (ngspice on the offset deck, one thread a run):
   stood left of B's (0.18 fF from ``trk_a`` to ``gb``, none from ``trk_b`` to ``ga``).
   The mirrored order removes that.
 
+CI's clean clone of commit 68b063c (the same layout, extracted again) read 0.107,
+0.036 and 0.271 LSB in magnitude. The fast_hot figure moved from 0.245 to 0.271 LSB
+between two extractions of one layout, and stands 10 % under the 0.3 LSB row: the
+couplings that are left (the pfet gate lines to Gmf's internal nodes, ``vrg`` and
+``vbp``, 0.3 to 0.8 fF on A's side against 0 to 0.3 fF on B's, in the clock table of
+The floorplan) are the next to even out.
+
 ``bin/blest caps`` prints the clock table of any extracted netlist (The floorplan,
 Clock couplings, keeps the table of the signed-off layout).
 
@@ -150,6 +157,56 @@ slow_cold and 436.0 and 411.3 ps at fast_hot (A to B, then B to A), so ``nonover
 reads 558.9, 858.8 and 411.3 ps. A 100 ps maximum step moves the gaps by under 7 ps
 against 20 ps on the extracted netlist at tt, for a third of the run time.
 
+The order of the switch edges
+-----------------------------
+
+The generator makes each channel's pfet gate line one inverter before its nfet gate
+line (``trk_a_n`` from the NOR output through one inverter, ``trk_a`` through two), so
+at the hold edge the pfet gate moves first and the nfet opens last, about 0.47 ns
+later. Each NOR takes the other channel's nfet gate, the gate that moves last, so a
+channel turns on only after the other's last gate has turned off; the nonoverlap row
+checks it after extraction at all three corners, fast_hot included, where the pfet
+still conducts.
+
+That order stays for now. With it the sampling instant is the nfet's edge at every
+corner; the pfet, which conducts only at fast_hot (0.14 V of overdrive against
+-0.04 V at tt), has turned off before, and the hold-switch note (Pedestal in the block)
+found that what it couples onto the summing node then flows through the still-conducting
+nfet. The other order was tried on the schematic: a copy of the netlist whose
+generator drives each nfet gate through two inverters from its NOR and the pfet gate
+through a third, with each NOR fed back through one more inverter from the other
+channel's pfet gate, now the gate that moves last (``signoff sim
+signoff/th-sky130.toml BENCH --schematic --samples 0`` for the pedestal, offset and
+nonoverlap benches, in a scratch copy of the working tree of issue 15 and in the tree
+itself):
+
+.. list-table::
+   :header-rows: 1
+
+   * - schematic, tt / slow_cold / fast_hot
+     - pfet gate first (drawn)
+     - nfet gate first
+   * - pedestal_lsb
+     - 1.48 / 1.88 / 2.31
+     - 1.93 / 2.02 / 0.50
+   * - pedestal_spread_lsb
+     - 0.08 / 0.31 / 0.42
+     - 0.08 / 0.10 / 0.23
+   * - offset_lsb
+     - 0.19 / -0.01 / -0.20
+     - -0.09 / 0.11 / 0.14
+   * - nonoverlap_ps
+     - 169 / 257 / 137
+     - 263 / 400 / 216
+
+Opening the nfet first takes most of the pedestal away at fast_hot, where the pfet
+conducts and its own edge then samples, and evens the spread, but adds 0.1 to 0.5 LSB
+at tt and slow_cold, where the pfet's overlap charge then lands on the floating ``g``.
+After extraction the drawn order gives 0.56, 0.53 and 3.19 LSB, so the other order
+may well be the better one there; it needs two more inverters a channel in the
+generator and a new layout, and was not drawn or extracted in this issue. That
+comparison after extraction is open.
+
 Runs
 ----
 
@@ -168,24 +225,3 @@ Runs
   digest (one round; the sizing, the netlist and the layout stayed as they were).
   CI's clean clone of the commit that carries this note gives the figures of the
   closing note of issue 15.
-
-The order of the switch edges
------------------------------
-
-The generator makes each channel's pfet gate line one inverter before its nfet gate
-line (``trk_a_n`` from the NOR output through one inverter, ``trk_a`` through two), so
-at the hold edge the pfet gate moves first and the nfet opens last, about 0.47 ns
-later. Each NOR takes the other channel's nfet gate, the gate that moves last, so a
-channel turns on only after the other's last gate has turned off; the nonoverlap row
-checks it after extraction at all three corners, fast_hot included, where the pfet
-still conducts.
-
-That order stays. With it the sampling instant is the nfet's edge at every corner;
-the pfet, which conducts only at fast_hot (0.14 V of overdrive against -0.04 V at tt),
-has turned off before, and the hold-switch note (Pedestal in the block) found that what
-it couples onto the summing node then flows through the still-conducting nfet. The
-other order would move the sampling instant to the pfet's edge at fast_hot alone. The
-choice was made from that reasoning and from the pedestal figures of this layout
-(0.57, 0.53 and 3.21 LSB at tt, slow_cold and fast_hot, the largest where the pfet
-conducts); a block with the other order was not drawn or simulated, so whether it
-would lower the pedestal at fast_hot is open.

@@ -354,9 +354,11 @@ The rows that issue 15 (channel matching) had to cover, and its findings:
      - serious
      - Each NOR takes the nfet gate of the other channel, the gate that moves last;
        ``trk_a_n`` and ``trk_b_n`` carry labels; the nonoverlap bench and row (at least
-       100 ps at every corner after extraction). Whether the nfet should open before
-       the pfet gate moves was not decided by simulation (Channel matching, The order
-       of the switch edges).
+       100 ps at every corner after extraction). The drawn order (pfet gate first,
+       nfet last) stays; the other order, compared on the schematic, takes most of
+       the pedestal away at fast_hot but adds to it at tt and slow_cold, and its
+       comparison after extraction is open (Channel matching, The order of the switch
+       edges).
      - The ``nonoverlap`` row; ``tests/decks.test`` (decks-2.1 to 2.6).
    * - M1
      - After extraction channel A held 7.24 LSB over channel B at tt (sizing G): clock

@@ -583,15 +583,27 @@ named below):
      - 69.8 / 77.1 / 61.5 deg
      - 73.4 / 79.5 / 68.1 deg
      - 69.8 / 77.3 / 61.7 deg
-   * - G (committed)
+   * - G, layout of issue 14
      - tt / slow_cold / fast_hot
      - 69.1 / 75.2 / 61.4 deg
      - 73.1 / 78.1 / 68.1 deg
      - 69.5 / 75.7 / 61.9 deg
+   * - G, layout of issue 15 (committed)
+     - tt / slow_cold / fast_hot
+     - 70.0 / 76.0 / 62.5 deg
+     - 74.2 / 79.1 / 69.4 deg
+     - 70.3 / 76.5 / 62.6 deg
 
 The simulated figure is within 1 deg of the extraction in every case (0.5 deg at most
-for the committed sizing G); the loop model alone reads 0 to 7 deg high, most at
-fast_hot.
+for sizing G on either layout); the loop model alone reads 0 to 7 deg high, most at
+fast_hot. The last row comes from the fresh wiring record of issue 15's layout
+(``make wiring KIT=sky130``) and the sign-off run named in Channel matching, Runs.
+On that layout the extracted hold gain margin, least of the six runs, is 5.89, 5.76
+and 6.36 dB (channel B) against 6.3, 6.1 and 6.7 dB in the sizer's simulation, so
+two corners end a little under the 6 dB that the sizer holds; the step deck of that run
+with a 20 ps step and waveforms written stays within 0.22 LSB peak to peak from 93 to
+100 ns and 0.11 LSB from 190 to 199 ns on every channel at all three corners, so the
+ringing has not come back.
 
 The gain margin
 ~~~~~~~~~~~~~~~

@@ -133,3 +133,20 @@ signoff/th-sky130.toml`` on the working tree of the issue); the step bench alone
 about 13 minutes of one thread a corner. CI's 2-core figure is printed by ``make
 signoff`` and given in the closing note of issue 14.
 
+
+With the offset and nonoverlap benches
+--------------------------------------
+
+Issue 15 added the offset bench (a DC sweep and a 149 ns transient, at three corners
+and on 30 mismatch samples at tt) and the nonoverlap bench (a 55 ns transient a
+corner). To keep CI inside its hour, the supply bench now averages two clock periods
+after one of start-up instead of four (the current is periodic by then), and the
+nonoverlap bench steps at 100 ps instead of 20 ps (under 7 ps on its gaps). Core
+seconds per bench of the working-tree sign-off of issue 15 on 8 cores (first to last
+file of each run folder, summed over corners and samples, with the machine fully
+loaded): offset 1894 (33 runs), step 1462, hold 601, supply 569, pedestal 382, loop 150,
+nonoverlap 126 and ac 61, 5245 in all against about 3700 before the issue. CI's clean
+clone of commit 68b063c took 2601 s for the sign-off run and 2732 s for ``make
+check`` on 2 cores, with a second CI run and three ngspice probes on the other cores.
+The offset samples are the largest part; issue 17's time table has to fit them and
+its own benches into 25 minutes.
