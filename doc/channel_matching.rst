@@ -58,8 +58,15 @@ issue 15, all three corners where the table gives three figures:
        the two steering switches facing each other on ``iin``
      - -0.10 / 0.04 / 0.28
    * - the same layout after ``make wiring KIT=sky130`` (the degeneration resistor from
-       1.17 to 1.16 um), in the sign-off run named below
+       1.17 to 1.16 um), in a sign-off run
      - -0.13 / 0.02 / 0.24
+   * - and the generator's inverters alternating between the channels (A's first
+       inverter, B's first, A's second, B's second), so that neither channel's gate
+       lines stand nearer the bias devices
+     - -0.17 / -0.05 / 0.04
+   * - the same layout after ``make wiring KIT=sky130`` (one round, the sizing
+       unchanged), in the sign-off run named below
+     - -0.14 / -0.04 / 0.08
 
 Each step came from grounding one group of clock couplings at a time in a copy of the
 extracted netlist (ngspice on the offset deck, one thread a run):
@@ -80,12 +87,13 @@ extracted netlist (ngspice on the offset deck, one thread a run):
   stood left of B's (0.18 fF from ``trk_a`` to ``gb``, none from ``trk_b`` to ``ga``).
   The mirrored order removes that.
 
-CI's clean clone of commit 68b063c (the same layout, extracted again) read 0.107,
-0.036 and 0.271 LSB in magnitude. The fast_hot figure moved from 0.245 to 0.271 LSB
-between two extractions of one layout, and stands 10 % under the 0.3 LSB row: the
-couplings that are left (the pfet gate lines to Gmf's internal nodes, ``vrg`` and
-``vbp``, 0.3 to 0.8 fF on A's side against 0 to 0.3 fF on B's, in the clock table of
-The floorplan) are the next to even out.
+Before the last step, CI's clean clone of commit 68b063c (the same layout, extracted
+again) read 0.107, 0.036 and 0.271 LSB in magnitude: the fast_hot figure moved from
+0.245 to 0.271 LSB between two extractions of one layout, 10 % under the 0.3 LSB row,
+which is why the inverters were reordered; the worst corner now reads 0.14 LSB. The
+couplings that are left (the pfet gate line of A to Gmf's internal nodes, 0.18 to
+0.45 fF against none from B's, and to ``vrg`` and ``vbp``, in the clock table of The
+floorplan) are the next to even out.
 
 ``bin/blest caps`` prints the clock table of any extracted netlist (The floorplan,
 Clock couplings, keeps the table of the signed-off layout).
@@ -96,9 +104,9 @@ Random offset
 The 30 fixed-seed mismatch samples at tt give a sigma of 1.34 LSB on the schematic
 (``signoff sim signoff/th-sky130.toml offset --schematic --corner tt``, mean 0.19 LSB,
 3 sigma about the mean 4.90 LSB) and about 1.87 LSB after RC extraction (the sign-off
-run named below: -5.55 to 5.65 LSB at 3 sigma about a mean of 0.05 LSB; an earlier run
-of the same layout gave -5.56 to 5.64).
-Against 0.7 LSB at 3 sigma that is eight times too much, and ``offset`` and
+run named below: -6.21 to 6.05 LSB at 3 sigma about a mean of -0.08 LSB, a sigma of
+2.04 LSB; the layout before the last step gave -5.55 to 5.65).
+Against 0.7 LSB at 3 sigma that is eight to nine times too much, and ``offset`` and
 ``offset_random`` stand in ``signoff/pending``.
 
 Which devices set it was found by moving the gate of one device of channel A by 5 mV
@@ -131,7 +139,7 @@ current that differs by the offset over their output resistance: 0.25 to 0.30 LS
 (0.25 to 0.30 uA) per mV means about 4 kohm at ``iin``. The switch charge is not it. Two ways are open, neither built in this issue: a higher
 output resistance at ``iin`` (a cascoded Gmf output and pedestal sink), which lowers
 every sensitivity above at once, or larger integrator input devices, which would need
-about 64 times the area for the 0.7 LSB (sigma eight times smaller). The issue's matching budget in the sizer
+about 75 times the area for the 0.7 LSB (sigma nearly nine times smaller). The issue's matching budget in the sizer
 (Pelgrom coefficients fitted from the kit's mismatch model, these sensitivities and a
 predicted sigma against the 30 samples) is not built; ``signoff/pending`` holds it under
 ``blest:th-sky130-matching_budget``.
@@ -152,9 +160,9 @@ arithmetic on ideal gate edges: the lesser gap in both orders, an overlap read a
 negative gap, a late pfet gate and an early nfet gate each setting the time, and a gate
 that never moves leaving no figure.
 
-After extraction the gaps are 590.7 and 558.9 ps at tt, 898.3 and 858.8 ps at
-slow_cold and 436.0 and 411.3 ps at fast_hot (A to B, then B to A), so ``nonoverlap``
-reads 558.9, 858.8 and 411.3 ps. A 100 ps maximum step moves the gaps by under 7 ps
+After extraction the gaps are 602.2 and 565.4 ps at tt, 915.6 and 862.3 ps at
+slow_cold and 446.8 and 421.0 ps at fast_hot (A to B, then B to A), so ``nonoverlap``
+reads 565.4, 862.3 and 421.0 ps. A 100 ps maximum step moves the gaps by under 7 ps
 against 20 ps on the extracted netlist at tt, for a third of the run time.
 
 The order of the switch edges
@@ -202,7 +210,7 @@ itself):
 Opening the nfet first takes most of the pedestal away at fast_hot, where the pfet
 conducts and its own edge then samples, and evens the spread, but adds 0.1 to 0.5 LSB
 at tt and slow_cold, where the pfet's overlap charge then lands on the floating ``g``.
-After extraction the drawn order gives 0.56, 0.53 and 3.19 LSB, so the other order
+After extraction the drawn order gives 0.61, 0.53 and 3.30 LSB, so the other order
 may well be the better one there; it needs two more inverters a channel in the
 generator and a new layout, and was not drawn or extracted in this issue. That
 comparison after extraction is open.
@@ -222,6 +230,9 @@ Runs
   figures above are the second run's, with the supply bench at three periods and the
   nonoverlap bench at a 100 ps step; the first run differed in those two benches only.
   ``make wiring KIT=sky130`` ran once more after that for the record's new layout
-  digest (one round; the sizing, the netlist and the layout stayed as they were).
+  digest (one round; the sizing, the netlist and the layout stayed as they were), and
+  once more after the inverters were reordered (one round, the sizing unchanged), and
+  the figures of this note are from ``signoff run signoff/th-sky130.toml`` on that last
+  working tree (6 cores, beside CI on two others).
   CI's clean clone of the commit that carries this note gives the figures of the
   closing note of issue 15.

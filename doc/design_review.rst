@@ -383,7 +383,7 @@ The rows that issue 15 (channel matching) had to cover, and its findings:
      - The switches of A left of the middle, those of B right of it and mirrored.
      - The ``offset_systematic`` row.
    * - M4
-     - The random offset is 1.87 LSB sigma after extraction at tt (1.34 on the
+     - The random offset is 1.9 to 2.0 LSB sigma after extraction at tt (1.34 on the
        schematic): about 0.25 to 0.30 LSB per mV of threshold shift in the integrator's
        input pair and mirror, through the output conductance at ``iin``.
      - serious

@@ -64,7 +64,9 @@ These rules keep the sensitive nets quiet and alike:
   tracks off ``iin``, ``ga``, ``gb``, ``vh_a`` and ``vh_b`` only.
 - The clock nets take the lowest tracks of each channel, so their stubs from the row
   below are short where they stand beside the analog stubs of the same switch.
-- 4 um of empty row separate the bias devices from the clock generator in rows 4 and 5.
+- 4 um of empty row separate the bias devices from the clock generator in rows 4 and 5,
+  and the generator's inverters alternate between the channels, so that each
+  channel's gate lines stand as far from the bias devices as the other's.
 - The switches of channel A stand left of the middle of row 1 and row 3 and those of B
   right of it, mirrored (gate stub on the left), with the two steering switches facing
   each other on ``iin``.
@@ -80,8 +82,8 @@ Figures
 
 The bounding box was 140.2 x 167.5 um in Magic and 23563 um2 by signoff's measure at
 commit 880cc98, against 34596 um2 before and the 30000 um2 stretch row. With sizing G
-(twelve hold units) and the clock rules of issue 15 it is 147.9 x 173.9 um and
-25803 um2. DRC and LVS are clean.
+(twelve hold units) and the clock rules of issue 15 it is 25714 um2 by signoff's
+measure. DRC and LVS are clean.
 
 Capacitance on the sensitive nets, from ``bin/blest caps`` on the RC-extracted netlist
 (``build/signoff/th-sky130/netlists/th_pingpong.spice``) of two runs: before, the CI
@@ -137,7 +139,7 @@ The wiring allowances in the sizing spec (``wiring_pf``: ``iin`` 0.15, ``g`` 0.1
 137, 207, 321, 72 and 42 fF.
 
 On the layout of issue 15 (the sign-off run named in Channel matching, Runs) the same
-command gives ``iin`` 142.1 fF, ``ga`` 215.4, ``gb`` 219.2, ``vh_a`` 323.0 and ``vh_b``
+command gives ``iin`` 141.9 fF, ``ga`` 215.4, ``gb`` 219.2, ``vh_a`` 323.0 and ``vh_b``
 330.1 fF; ``ga`` to ``gb`` 3.83, ``vh_a`` to ``vh_b`` 13.36, ``iin`` to ``ga`` 13.64 and
 ``iin`` to ``gb`` 9.56 fF.
 
@@ -166,19 +168,19 @@ The table of the signed-off layout of issue 15 (fF, ``bin/blest caps`` on that r
     trk_a_n / trk_b_n      xia_d / xib_d         0.11    0.17     0.00     0.18
     trk_a_n / trk_b_n      xia_o1 / xib_o1       0.12    0.17     0.06     0.17
     trk_a_n / trk_b_n      xia_o2 / xib_o2       0.12    0.14     0.26     0.13
-    trk_a_n / trk_b_n      iin                   2.58    2.44        -        -
+    trk_a_n / trk_b_n      iin                   2.55    2.52        -        -
     trk_a_n / trk_b_n      fb                    1.10    0.76        -        -
     trk_a_n / trk_b_n      out                   0.32    0.35        -        -
     trk_a_n / trk_b_n      xgmf_dd               0.30    0.00        -        -
     trk_a_n / trk_b_n      xgmf_s1               0.45    0.00        -        -
     trk_a_n / trk_b_n      xgmf_s2               0.18    0.00        -        -
-    trk_a_n / trk_b_n      vri                   0.48    0.40        -        -
-    trk_a_n / trk_b_n      vrg                   0.50    0.00        -        -
-    trk_a_n / trk_b_n      vbp                   0.80    0.31        -        -
-    trk_a_n / trk_b_n      iref                  0.09    0.00        -        -
-    xclk_a1 / xclk_b1      vbp                   0.14    0.00        -        -
+    trk_a_n / trk_b_n      vri                   0.46    0.42        -        -
+    trk_a_n / trk_b_n      vrg                   0.46    0.12        -        -
+    trk_a_n / trk_b_n      vbp                   0.76    0.46        -        -
+    trk_a_n / trk_b_n      iref                  0.02    0.13        -        -
+    xclk_a1 / xclk_b1      vbp                   0.12    0.00        -        -
 
 The largest couplings left are each channel's pfet gate line to its own ``g`` (1.80 and
-1.99 fF, most of it inside the 40 um pfet) and to ``iin`` (2.58 and 2.44 fF), which
+1.99 fF, most of it inside the 40 um pfet) and to ``iin`` (2.55 and 2.52 fF), which
 the two channels share alike. Before issue 15 the pfet gate line of A had 3.85 fF to
 Gmf's mirror diode and the one of B 3.87 fF to Gmf's source ``s2`` (Channel matching).

@@ -160,8 +160,8 @@ the same design as 880cc98):
 
 After RC extraction, with sizing G on the layout of issue 15 (``signoff run
 signoff/th-sky130.toml``, the run named in Channel matching, Runs), the pedestal is
-0.56, 0.53 and 3.19 LSB at tt, slow_cold and fast_hot, and both channels step alike
-(at 128 uA -0.48 and -0.31 LSB at tt, -0.42 and -0.42 at slow_cold, -3.14 and -3.19 at
+0.61, 0.53 and 3.30 LSB at tt, slow_cold and fast_hot, and both channels step alike
+(at 128 uA -0.52 and -0.34 LSB at tt, -0.43 and -0.38 at slow_cold, -3.30 and -3.22 at
 fast_hot). On the layout of issue 14 the channels stepped in opposite directions
 (+4.22 and -3.37 LSB at tt) through clock couplings that issue 15 removed (Channel
 matching, Systematic offset after extraction). The earlier extracted runs are named in

@@ -264,8 +264,10 @@ proc floor::space {width} {
 proc floor::clock {type} {
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set pieces {}
+    # the inverters of the two channels alternate, so that each channel's
+    # gate lines stand as far from the bias devices as the other's
     set role clock.inv_$type
-    foreach {in out} {clk ck.clk_n ck.a1 trk_a_n trk_a_n trk_a ck.b1 trk_b_n trk_b_n trk_b} {
+    foreach {in out} {clk ck.clk_n ck.a1 trk_a_n ck.b1 trk_b_n trk_a_n trk_a trk_b_n trk_b} {
         lappend pieces [mos $role [fingers $role] [pins $out $in $rail]]
     }
     set role clock.nor_$type

@@ -4,7 +4,7 @@ set wiring {
     cell       th_pingpong
     source     extraction
     digest     df49e34abad612645a2b2fc673df77da63dbc526a5e24df4c0dd6a36c75ff963
-    layout     481948fd57bc9ba4fea929f42f60301013207d2ba0c37b90378da6ac9dd93298
+    layout     7b07050287373038e3cb138167eba93e857d6016eb9057495911fcc3a24388df
     totals {
         iin                        142
         fb                         76
@@ -13,8 +13,8 @@ set wiring {
         vrg                        55
         vbp                        173
         xgmf_dd                    91
-        xgmf_s1                    75
-        xgmf_s2                    71
+        xgmf_s1                    74
+        xgmf_s2                    70
         ga                         215
         vh_a                       323
         xia_d                      45
@@ -35,7 +35,7 @@ set wiring {
     couplings {
         {fb iin}                   10
         {iin vri}                  5
-        {iin vrg}                  8
+        {iin vrg}                  7
         {iin vbp}                  1
         {iin xgmf_dd}              12
         {iin xgmf_s1}              1
