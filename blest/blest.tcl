@@ -8,6 +8,6 @@ namespace eval blest {
     variable root [file dirname $home]
 }
 
-foreach part {util kit record spice table sweep network size integrator model floorplan netlist decks loop hold pedestal charge parasitics wiring rewire} {
+foreach part {util kit record spice table sweep mismatch network size branch integrator model floorplan netlist decks loop hold pedestal summing budget charge parasitics wiring rewire} {
     source [file join $blest::home $part.tcl]
 }

@@ -190,6 +190,32 @@ wrdata loop.dat v(xdut.ga) v(xdut.vh_a) v(xdut.gb) v(xdut.vh_b) $breaks
 }]
 }
 
+# Template for bin/blest summing, which completes it for each run.
+proc blest::decks::summing {spec} {
+    set values [values $spec]
+    return [string map [list @PORTS@ [ports $values ""]] {* th_pingpong summing-node resistance, track loop open at the Gmf gate for AC only, switches static
+xdut iin iref out clk vdd 0 th_pingpong
+@PORTS@
+iin 0 iin dc {input_current} ac 1
+vclk clk 0 dc {clock_level}
+* bin/blest summing sets input_current, clock_level and held (the holding channel, a or b).
+* Its copy of the cell joins the Gmf gate to fb through 1e9 H and to ground through 1 F,
+* so the loop is closed at DC and the gate is at AC ground over the sweep.
+* The held channel's input has no DC path, so 1 Gohm across its hold capacitor sets its
+* operating point.  The tracking channel gets its own from the loop and no resistor, because
+* 1 Gohm there would read about 2 % low at 30 kohm.
+rhold xdut.vh_{held} xdut.g{held} 1e9
+
+.control
+ac dec 2 100 1k
+set wr_singlescale
+set wr_vecnames
+wrdata summing.dat v(iin)
+.endc
+.end
+}]
+}
+
 # Template for bin/blest hold, which completes it for each run.
 proc blest::decks::hold {spec} {
     set values [values $spec]
@@ -386,7 +412,7 @@ proc blest::decks::write {kit} {
     blest::kit::load $kit
     set spec [blest::load_data [file join $blest::root spec th.tcl] spec]
     set written {}
-    foreach bench {ac step supply loop pedestal hold offset nonoverlap} {
+    foreach bench {ac step supply loop summing pedestal hold offset nonoverlap} {
         set text "[$bench $spec]"
         set path [file join $blest::root benches $kit $bench.sp]
         set lines [split $text \n]

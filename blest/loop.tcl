@@ -57,14 +57,14 @@ proc blest::loop::run {kit netlist header folder} {
 }
 
 # The instance of the cell in the template, so the probes follow its name.
-proc blest::loop::instance {template cell} {
+proc blest::loop::instance {template cell {bench loop}} {
     foreach card [cards $template] {
         set words [string tolower [words $card]]
         if {[string match x* [lindex $words 0]] && [lindex $words end] eq [string tolower $cell]} {
             return [lindex $words 0]
         }
     }
-    blest::fail "the loop template has no instance of $cell"
+    blest::fail "the $bench template has no instance of $cell"
 }
 
 proc blest::loop::deck {template header netlist level clock vectors note} {
@@ -253,9 +253,16 @@ proc blest::loop::gate_pin {cards subcircuits name index {depth 0}} {
     return [expr {$gates > 0}]
 }
 
+# Cards that join the gate side loop_PIECE back to PIECE: a series source
+# that carries the AC signal and keeps the bias point.
+proc blest::loop::series_source {piece} {
+    return [list "vloop_$piece loop_$piece $piece dc 0 ac 1"]
+}
+
 # The netlist with the loop broken in cell, and the breaks as a list of
-# {piece PIECE node NODE source NAME devices {...}}.
-proc blest::loop::cut {text cell {net {}}} {
+# {piece PIECE node NODE elements NAMES devices {...}}.  The break element is
+# a command that takes the piece and returns the cards of the break.
+proc blest::loop::cut {text cell {net {}} {element blest::loop::series_source}} {
     if {$net eq ""} {
         set net $blest::loop::net
     }
@@ -307,19 +314,24 @@ proc blest::loop::cut {text cell {net {}}} {
         blest::fail "no gate on net $net or its pieces ${net}__* in $cell, so the loop cannot be broken"
     }
 
-    set sources {}
+    set added {}
     set breaks {}
     foreach piece [lsort -dictionary [dict keys $moved]] {
-        foreach name [list loop_$piece vloop_$piece] {
+        set elements {}
+        set parts [{*}$element $piece]
+        foreach card $parts {
+            lappend elements [string tolower [lindex [words $card] 0]]
+        }
+        foreach name [concat [list loop_$piece] $elements] {
             if {[dict exists $used $name]} {
                 blest::fail "$name is already used in $cell"
             }
         }
-        lappend sources "vloop_$piece loop_$piece $piece dc 0 ac 1"
-        lappend breaks [dict create piece $piece node loop_$piece source vloop_$piece \
+        lappend added {*}$parts
+        lappend breaks [dict create piece $piece node loop_$piece elements $elements \
             devices [dict get $moved $piece]]
     }
-    set cards [linsert $cards [dict get $subcircuits $cell ends] {*}$sources]
+    set cards [linsert $cards [dict get $subcircuits $cell ends] {*}$added]
     return [dict create text [join $cards \n] breaks $breaks]
 }
 

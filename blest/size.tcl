@@ -454,6 +454,7 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
             + 2 * $tail + 2 * ($gain_tail + [dict get $amplifier stage2] + [dict get $amplifier sinkleg] + $quiescent\
             + [dict get $middle boost]) + $clock_ma * 1e-3}]
         check_supply $corner $current $supply_limit
+        set summing [summing_node $spec $plan $corner $vdd $vri $vrg $tail [dict get $predicted $corner rdeg]]
         check_margin track $corner [dict get $loops track_margin] [dict get $spec phase_margin_deg]
         check_margin hold $corner [dict get $loops hold_margin] [dict get $spec hold_margin_deg]
         check_gain_margin $corner [dict get $loops hold_gain_margin] [dict get $spec hold_gain_margin_db]
@@ -461,7 +462,7 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
         dict set report $corner [dict merge [dict get $windows $corner] [dict get $predicted $corner] \
             [dict create hold $hold bandwidth [dict get $loops bandwidth] equation $bandwidth \
                  schematic [dict get $bare bandwidth] \
-                 overdrive $overdrive p_overdrive $p_overdrive \
+                 overdrive $overdrive p_overdrive $p_overdrive summing $summing \
                  pole $pole charge $charge step_lsb $step_lsb lsb $lsb supply $current gains $gains \
                  gain_db $gain_db comp $comp poles $poles \
                  gbw [expr {[dict get $middle gm1] / (2 * $pi * $comp)}] \
@@ -469,7 +470,12 @@ proc blest::size::design {spec plan corners passives wiring {kit {}} {layout {}}
                  $loops [dict filter $middle key o1 o2 tail_vsd load_vsd boost boost_peak]]
     }
 
-    return [dict create plan $plan report $report \
+    set budget {}
+    if {$kit ne ""} {
+        set budget [matching_budget $kit $spec $plan $corners $windows $predicted $passives]
+    }
+
+    return [dict create plan $plan report $report budget $budget \
         summary [dict create gmf_target $gmf_target hard_corner $hard_corner gmf_low $gmf_low \
             capacitance $capacitance resistance $resistance resistor_length $resistor_length wired $wired \
             tried [dict get $chosen tried] simulated $simulated \
@@ -709,6 +715,17 @@ proc blest::size::report {kit sizing} {
             [expr {$gmf * 1e3}] [expr {$hold * 1e12}] [expr {$equation / 1e6}] [expr {$schematic / 1e6}] [expr {$bandwidth / 1e6}] \
             [expr {($bandwidth / 110e6 - 1) * 100}] [expr {$supply * 1e3}]]
     }
+    lappend lines "" "Summing node (resistance at iin with fb held, at 0, 128 and 256 uA, and the conductance of each side"
+    lappend lines "where it is least: pair2 through the degeneration and the mirror, mirror2, pedestal sink)"
+    lappend lines [format "%-10s %8s %8s %8s %9s %9s %9s" corner R0_kohm R128_kohm R256_kohm pair_uS mirror_uS sink_uS]
+    dict for {corner fields} $report {
+        set levels [dict get $fields summing levels]
+        set least [dict get $fields summing least]
+        lappend lines [format "%-10s %8.2f %9.2f %9.2f %9.1f %9.1f %9.1f" $corner \
+            {*}[lmap entry $levels {expr {[dict get $entry resistance] / 1e3}}] \
+            [expr {[dict get $least pair_side] * 1e6}] [expr {[dict get $least mirror_side] * 1e6}] \
+            [expr {[dict get $least sink_side] * 1e6}]]
+    }
     lappend lines "" [format "Steering switch (nfet %g um, pfet %g um; overdrive of each half and pole)" \
         [width [dict get $sizing plan] steer.n] [width [dict get $sizing plan] steer.p]]
     lappend lines [format "%-10s %8s %8s %9s" corner n_ov_V p_ov_V pole_MHz]
@@ -726,7 +743,41 @@ proc blest::size::report {kit sizing} {
             [expr {[dict get $charge p_channel] * 1e15}] [expr {[dict get $charge p_overlap] * 1e15}] \
             [expr {[dict get $charge net] * 1e15}] [expr {-[dict get $charge net] / $hold * 1e3}] $step_lsb]
     }
+    if {[dict exists $sizing budget] && [dict get $sizing budget] ne ""} {
+        lappend lines "" {*}[blest::budget::report [dict get $sizing budget]]
+    }
     return [join $lines \n]
+}
+
+# MATCHING BUDGET
+# The schematic of the plan, with channel A's devices moved one at a time,
+# gives each device's offset sensitivity at mid scale; the steering switch
+# adds its channel charge over C.
+proc blest::size::matching_budget {kit spec plan corners windows predicted passives} {
+    set corner $blest::budget::corner
+    set fields [dict get $corners $corner]
+    set vdd [dict get $fields vdd]
+    set folder [file join $blest::table::build $kit size budget]
+    file delete -force $folder
+    set record [record $kit $spec $plan]
+    set header [file join $folder header.spice]
+    blest::write_file $header "* $corner, written by bin/blest size $kit\n[blest::kit::model_lines $corner]\n.temp [dict get $fields temp]\n.param vdd=$vdd\n"
+    set text "* Schematic of the sizing, written by bin/blest size $kit\n[join [blest::netlist::body $record] \n]\n"
+    set measured [blest::budget::sensitivities $text $header $folder [dict get $spec pedestal_ua]]
+
+    # channel charge per volt of threshold: half of the conducting gate's charge reaches g
+    set hold [expr {[dict get $plan integ.hold units] * [capacitor_value $plan integ.hold [dict get $passives $corner]]}]
+    set terms [switch_terms $plan $corner $vdd [dict get $windows $corner vri]]
+    set lsb [dict get $measured lsb]
+    set switch [dict create]
+    foreach half {n p} {
+        set on [expr {[dict get $terms ${half}_overdrive] > 0}]
+        dict set switch steer.$half [expr {$on * 0.5 * [dict get $terms ${half}_on] * [width $plan steer.$half] / $hold / $lsb}]
+    }
+
+    set entries [blest::budget::entries $kit $record $measured $switch]
+    return [dict create corner $corner entries $entries totals [blest::budget::totals $entries] \
+        offset [dict get $measured offset] lsb $lsb]
 }
 
 # The sizing of one design from the tables, written nowhere.

@@ -39,8 +39,18 @@ proc blest::sweep::sweep {kit folder devices corners {workers 2}} {
     }
 
     # decks
+    # The mismatch decks are the longest, so they start first.
     set jobs {}
     set parts {}
+    set seeds [blest::mismatch::seeds [dict keys [dict get $entry devices]]]
+    if {$blest::mismatch::corner in $corners} {
+        foreach device $devices {
+            set run [file join $folder sweep mismatch.$device]
+            file delete -force $run
+            lappend jobs [list $run [blest::mismatch::deck $device [dict get $seeds $device]]]
+            lappend parts [list mismatch $device $blest::mismatch::corner $run]
+        }
+    }
     foreach corner $corners {
         foreach device $devices {
             set run [file join $folder sweep $device.$corner]
@@ -59,14 +69,24 @@ proc blest::sweep::sweep {kit folder devices corners {workers 2}} {
     # tables
     set texts [dict create]
     set passives [dict create]
+    set mismatch [dict create]
     foreach part $parts log $logs {
         lassign $part kind device corner run
-        if {$kind eq "device"} {
-            set table [device_table $device $corner $run]
-            set path [file join $folder tables $device.$corner.tcl]
-            dict set texts $path [blest::table::text $table table "bin/blest sweep $kit"]
-        } else {
-            dict set passives $corner [passive_values $corner $log]
+        switch -- $kind {
+            device {
+                set table [device_table $device $corner $run]
+                set path [file join $folder tables $device.$corner.tcl]
+                dict set texts $path [blest::table::text $table table "bin/blest sweep $kit"]
+            }
+            mismatch {
+                set points [blest::mismatch::points $device $log]
+                set law [blest::mismatch::fit $device $points]
+                dict set mismatch $device \
+                    [blest::mismatch::entry $device [dict get $seeds $device] $points $law]
+            }
+            passives {
+                dict set passives $corner [passive_values $corner $log]
+            }
         }
     }
     set record [dict create \
@@ -78,6 +98,10 @@ proc blest::sweep::sweep {kit folder devices corners {workers 2}} {
         corners $passives]
     dict set texts [file join $folder tables passives.tcl] \
         [blest::table::text $record passives "bin/blest sweep $kit"]
+    if {[dict size $mismatch] > 0} {
+        dict set texts [file join $folder tables mismatch.tcl] \
+            [blest::table::text [blest::mismatch::record $kit $mismatch] mismatch "bin/blest sweep $kit"]
+    }
 
     dict for {path text} $texts {
         blest::write_file $path $text

@@ -387,8 +387,78 @@ The rows that issue 15 (channel matching) had to cover, and its findings:
        schematic): about 0.25 to 0.30 LSB per mV of threshold shift in the integrator's
        input pair and mirror, through the output conductance at ``iin``.
      - serious
-     - Not fixed; the matching budget of issue 15 is not built.
-     - The ``offset`` and ``offset_random`` rows in ``signoff/pending``.
+     - Not fixed. The matching budget is built (issue 22) and predicts 1.78 LSB of
+       sigma on the schematic, all of it the integrator's input offset through about
+       4 kohm at ``iin``.
+     - The ``offset`` and ``offset_random`` rows in ``signoff/pending``; the budget
+       table of the sizing report.
+
+The rows that issue 22 (summing node and matching budget) had to cover, and its
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - At exactly 30 kohm the integrator term alone is 0.24 LSB of sigma (7.4 mV of
+       offset difference at 0.033 LSB per mV), over the whole 0.7 LSB row at 3 sigma.
+     - serious
+     - The sizing report's matching budget prints both factors of the integrator term
+       (0.251 LSB per mV and 7.09 mV on the present design) and what the term needs:
+       106 kohm with these integrator devices, or about 12 times their gate area at
+       30 kohm. The 30 kohm row stays as a floor.
+     - The budget table (The summing node, The matching budget; ``tests/budget.test``);
+       the ``summing_resistance`` row (2.9 to 4.3 kohm on the schematic, in
+       ``signoff/pending``); the ``offset`` and ``offset_random`` rows.
+   * - R21
+     - The supply row kept 34 uA of margin at fast_hot, less than two 20 uA cascode
+       bias legs.
+     - minor
+     - Legs of 5 uA. In the cascode copies of The summing node the legs and the new
+       ``vrg`` reference took about 15 uA more than the drawn bias (1.99 mA of DC supply
+       on the schematic at fast_hot).
+     - Not built: the cascodes are not drawn. The supply_current row stays met on the
+       drawn design.
+   * - S1
+     - With cascodes at ``iin``, fast_hot leaves 0.452 V under ``iin`` for the mirror and
+       its cascode and 0.38 V between ``iin`` and the pair's source, because ``vrg``
+       falls to 0.349 V there.
+     - serious
+     - A ``vrg`` that rises with temperature (a regular-threshold diode near its zero
+       temperature coefficient, level-shifted by an nfet follower in weak inversion:
+       0.565, 0.485, 0.676 V), devices at about 1 uA/um under ``iin``, and a pfet
+       replica for the pfet cascode's gate. Probed on schematic copies only.
+     - The summing node, Cascoding the summing node.
+   * - S2
+     - The cascodes that reach 40 to 98 kohm cost 7 to 10 degrees of track-loop phase
+       margin on the schematic (56.4, 57.0 and 51.3 degrees against 63.8, 64.0 and
+       61.4), and each hold unit that buys 2.4 degrees back costs about 8 % of bandwidth.
+     - serious
+     - Not fixed. Doubling the integrator's input tail buys 6.2 to 6.6 degrees; it
+       needs about 125 uA moved from the Gmf tails, which is a new sizing of Gmf and
+       the integrator.
+     - The summing node, Cascoding the summing node; the ``summing_resistance`` row.
+   * - S3
+     - The plan's offset budget set 0.6 LSB at 3 sigma aside for the steering switch's
+       charge mismatch; its threshold mismatch through its channel charge gives 0.03 LSB
+       of sigma.
+     - minor
+     - The budget computes it from the sizer's switch terms.
+     - The budget table.
+   * - S4
+     - pfet_01v8_lvt's gate voltage follows less of a threshold shift in strong
+       inversion than in moderate inversion, so a Pelgrom law with a positive current
+       term cannot fit the kit's samples.
+     - minor
+     - The second square keeps its sign, and the law is read only within the measured
+       span of gm/ID.
+     - ``tests/mismatch.test`` (mismatch-1.5, 1.5a, 3.4, 3.5).
 
 Found while building
 --------------------

@@ -150,3 +150,15 @@ clone of commit 68b063c took 2601 s for the sign-off run and 2732 s for ``make
 check`` on 2 cores, with a second CI run and three ngspice probes on the other cores.
 The offset samples are the largest part; issue 17's time table has to fit them and
 its own benches into 25 minutes.
+
+With the summing bench
+----------------------
+
+Issue 22 added the summing bench: two AC runs a channel at each corner, each an
+operating point of the whole extracted block (26 s on one idle core at tt). With the
+middle level as well, its 18 runs took 105 to 164 s of wall time a corner in the
+working-tree sign-off on 8 cores (13.5 minutes in all, the machine fully loaded), so
+the bench reads the two ends of the range only, 12 runs. The sweep's mismatch decks add
+4 to 6 s and the sizer's matching budget (19 operating-point runs on the schematic)
+about 7 s.
+

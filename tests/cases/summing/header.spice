@@ -1,0 +1,2 @@
+* ideal elements only
+.param vdd=1.8

@@ -41,10 +41,10 @@ The project needs these tools on PATH: `tclsh` 8.6 with tcllib, `ngspice`, `magi
 ## Flow
 
     spec/th.tcl + blest/kit/sky130.tcl + design/sky130/th_pingpong.wiring.tcl
-      -> bin/blest sweep sky130        device tables in build/sky130/tables
+      -> bin/blest sweep sky130        device and mismatch tables in build/sky130/tables
       -> bin/blest size sky130 th      design/sky130/th_pingpong.tcl and th_pingpong.report
       -> bin/blest netlist sky130 th   design/sky130/th_pingpong.spice
-      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,pedestal,hold,offset,nonoverlap}.sp
+      -> bin/blest decks sky130        benches/sky130/{ac,step,supply,loop,summing,pedestal,hold,offset,nonoverlap}.sp
       -> layout/th_pingpong.tcl        build/sky130/th_pingpong.gds (Magic, batch)
       -> signoff run signoff/th-sky130.toml
     make wiring KIT=sky130: size, netlist, layout, signoff extract, bin/blest wiring, size again (at most 3 rounds)
@@ -53,7 +53,9 @@ The sizer reads the wiring record `design/sky130/th_pingpong.wiring.tcl`, writte
 
 The sizer's loop model is a small-signal network of each integrator with its junctions, gate capacitances, the recorded wiring (couplings kept as couplings) and the `vh` wire resistance, broken by double injection as the benches are. It chooses the split of the integrator current between the input tail and the second stage, the nulling resistor and Cc for at least 60 deg of hold margin and 6 dB of hold gain margin in the model at every corner, then simulates the hold loop (the hold bench below) on the schematic with the recorded wiring as lumped elements, and sizes again, with the model's bounds raised at each corner by what the model read over that simulation, until the simulation keeps 61 deg (`hold_design_deg`) and 6 dB (`hold_gain_margin_db`). Hold units and the steering switch are chosen for 62 deg of track-loop margin in the model (`track_design_deg`), because the model reads that loop about 1 deg high at fast_hot; the rows themselves stay at 60 deg. The degeneration resistor is shortened by the recorded wiring to the pair sources.
 
-The sizing record, the netlist, the report and the benches are generated and committed. The sizing report gives, per corner, the headroom stack, the integrator's gain and own poles, both loops' crossover and margin, the predicted Gmf and track bandwidth (with and without the wiring of the last extraction), the supply current and the switch charge. Each names the command that wrote it in its first line.
+The sizing record, the netlist, the report and the benches are generated and committed. The sizing report gives, per corner, the headroom stack, the integrator's gain and own poles, both loops' crossover and margin, the predicted Gmf and track bandwidth (with and without the wiring of the last extraction), the supply current, the summing node's resistance at 0, 128 and 256 uA and the switch charge. Each names the command that wrote it in its first line.
+
+The report ends with the matching budget at tt. `bin/blest sweep` fits Pelgrom coefficients to fixed-seed samples of the kit's mismatch model (`build/KIT/tables/mismatch.tcl`), and the sizer moves the gate of each of channel A's own devices by 5 mV in a copy of the schematic and reads the offset of the two channels' tracked values at mid scale. Each device's part is its sensitivity times its mismatch at its gm/ID, the steering switch's part is its channel charge, and the table gives the predicted sigma against `offset_random` and the integrator term as the product of its two factors (see The summing node in doc/).
 
 The loop bench is a command bench: signoff runs `bin/blest loop sky130` at every corner, which cuts the extracted (or schematic) netlist at the Gmf gate, inserts a series AC source there, and prints the integrator gain (`gain_db`) and the track-loop phase margin (`phase_margin_deg`). The sign-off configuration extracts the block with wire resistance (`parasitics = "rc"`).
 
@@ -66,6 +68,8 @@ The pedestal bench, `bin/blest pedestal sky130`, is a command bench too. It runs
 | pedestal_lsb | largest pedestal magnitude over both channels and the three levels |
 | pedestal_spread_lsb | largest change of one channel's pedestal over the three levels |
 | pedestal_mismatch_lsb | channel A minus channel B at 128 uA, signed |
+
+The summing bench, `bin/blest summing sky130`, is a command bench too. It cuts the netlist at the Gmf gate as the loop bench does, but joins each moved gate to its piece of `fb` through 1e9 H and grounds it through 1 F. The loop then sets the operating point, and the Gmf gate is at AC ground. With each channel tracking in turn at 0 and 256 uA, the ends of the input range (each run is an operating point of the whole extracted block, so the middle is left out), a 1 A AC current into `iin` reads its impedance Z from 100 Hz to 1 kHz. The resistance is 1 / Re(1 / Z) at 100 Hz, because the integrator behind the closed steering switch adds a capacitive part that |Z| would count. A run fails when its reading at 316 Hz is more than 5 % away. Only the held channel has 1 Gohm across its hold capacitor, because the tracking channel takes its operating point from the loop. The bench prints each run's resistance, the channel and level of the least, and `resistance_kohm`, the least of the four runs, which the row `summing_resistance` holds to at least 30 kohm at every corner.
 
 Two more commands check the sizer and the layout outside sign-off. `bin/blest charge sky130` simulates the sized steering switch alone at every corner and compares the charge it leaves on a capacitor of the hold value with the sizer's model. `tests/charge.test` runs it on the sizing's switch, where the two agree within a factor of 1.5, and on an earlier switch whose halves nearly cancel at fast_hot, where the model misses: that case expects the miss and is listed as one (see The hold switch in doc/). `bin/blest caps NETLIST` sums the extracted capacitance on `iin`, `ga`, `gb`, `vh_a` and `vh_b` and the couplings between the two channels, and prints the clock table: each clock net's coupling to each analog net, channel A beside channel B (see The floorplan and Channel matching in doc/).
 
