@@ -440,9 +440,12 @@ findings:
        margin on the schematic (56.4, 57.0 and 51.3 degrees against 63.8, 64.0 and
        61.4), and each hold unit that buys 2.4 degrees back costs about 8 % of bandwidth.
      - serious
-     - Not fixed. Doubling the integrator's input tail buys 6.2 to 6.6 degrees; it
-       needs about 125 uA moved from the Gmf tails, which is a new sizing of Gmf and
-       the integrator.
+     - Not fixed. Doubling the integrator's input tail buys 6.2 to 6.6 degrees. On
+       cascoded copies with two to three times that tail and the Gmf tails at 325 to
+       350 uA the track margin came back to 64 to 68 degrees at tt and slow_cold and
+       59 to 62 at fast_hot, but the supply rose 30 to 65 uA over the drawn design's at
+       fast_hot, where the row has 34 uA to spare. That is a new sizing of Gmf and the
+       integrator together.
      - The summing node, Cascoding the summing node; the ``summing_resistance`` row.
    * - S3
      - The plan's offset budget set 0.6 LSB at 3 sigma aside for the steering switch's

@@ -285,7 +285,52 @@ did nothing (63.5 and 63.1 degrees). That costs 125 uA of supply against 34 uA o
 margin at fast_hot, so the cascoded node needs current moved from elsewhere, most
 naturally from the Gmf tails (800 uA), whose window the rising ``vrg`` widens at
 slow_cold. That is a new sizing of Gmf and the integrator together, with its own
-layout, and it was not done in this issue. Its effect on INL (a smaller tail swings
+layout, and it was not done in this issue. Three more copies show the way. Each is the
+cascoded copy of the table above with its integrator tails and Gmf tails changed
+(supply as the DC operating point with channel A tracking at 0 uA; the drawn design
+reads 2.042 mA there at fast_hot against 1.966 mA from the supply bench after
+extraction, so these figures compare only with each other):
+
+.. list-table:: Cascoded copies with the current moved (tt / slow_cold / fast_hot)
+   :header-rows: 1
+
+   * - integrator tail, Gmf tail (uA)
+     - least margin (V)
+     - summing node (kohm)
+     - track phase margin (deg)
+     - bandwidth (MHz)
+     - DC supply at fast_hot (mA)
+   * - 62.5, 400 (drawn)
+     - 0.116 (pair2, fast_hot)
+     - 3.99 at tt
+     - 63.8 / 64.0 / 61.4
+     - 146.6 / 127.6 / 152.5
+     - 2.042
+   * - 125, 350
+     - 0.018 (pair2, fast_hot)
+     - 71.1 / 89.3 / 45.0
+     - 64.2 / 64.9 / 59.1
+     - 163.6 / 141.3 / 192.5
+     - 2.024
+   * - 150, 350, ``vrg`` raised by a longer reference diode
+     - 0.068 (pair2, fast_hot)
+     - 75.7 / 92.7 / 52.3
+     - 65.4 / 65.4 / 60.1
+     - 162.2 / 140.6 / 194.4
+     - 2.074
+   * - 187.5, 325
+     - 0.024 (pair2, fast_hot)
+     - 74.7 / 93.1 / 48.1
+     - 67.2 / 67.9 / 62.1
+     - 154.6 / 133.1 / 186.6
+     - 2.107
+
+So the cascoded node keeps the drawn design's margins and bandwidth when the
+integrator's input stage gets two to three times its tail, but the current that this
+takes from the Gmf tails is not enough: the supply lands 30 to 65 uA over the drawn
+design's at fast_hot, where the row had 34 uA to spare, and pair2 still lacks 0.03 to
+0.08 V at fast_hot. The next sizing has to find that current elsewhere (the 40 uA
+``vri`` leg, the 280 uA follower sinks) and raise ``vrg`` further at fast_hot. Its effect on INL (a smaller tail swings
 the pair further) belongs with the fast_hot transfer issue.
 
 Runs
