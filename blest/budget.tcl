@@ -55,7 +55,6 @@ proc blest::budget::shifted {text device volts} {
     set cell [dict get $device cell]
     set copy ${cell}_shifted
     set cards [blest::loop::cards $text]
-    set subcircuits [blest::loop::subcircuits $cards]
     set body {}
     set inside 0
     foreach card $cards {
@@ -112,8 +111,9 @@ proc blest::budget::deck {header netlist devices level note} {
         "iref vdd iref 20u" \
         "iin 0 iin dc ${level}u" \
         "vclk clk 0 dc {vdd}" \
-        "* the held channel has no DC path at its input, so 1 Gohm across its hold capacitor sets it" \
-        "rhold_a xdut.vh_a xdut.ga 1e9" \
+        "* The held channel has no DC path at its input, so 1 Gohm across its hold capacitor sets it." \
+        "* The tracking channel's takes 1e15 ohm, because 1 Gohm there would add (1 + A) nS at iin." \
+        "rhold_a xdut.vh_a xdut.ga 1e15" \
         "rhold_b xdut.vh_b xdut.gb 1e9" \
         "" ".control" "op" "let tracked_a = v(xdut.vh_a)" {set tracked_a = "$&tracked_a"}]
     set index 0
@@ -122,7 +122,7 @@ proc blest::budget::deck {header netlist devices level note} {
         set path "@m.xdut.[dict get $device instance].m[dict get $device model]"
         lappend lines "let gm_$index = $path\[gm\]" "let id_$index = abs($path\[id\])" "print gm_$index id_$index"
     }
-    lappend lines "alter vclk dc = 0" "op" "let tracked_b = v(xdut.vh_b)" {set tracked_b = "$&tracked_b"} \
+    lappend lines "alter vclk dc = 0" "alter rhold_a = 1e9" "alter rhold_b = 1e15" "op" "let tracked_b = v(xdut.vh_b)" {set tracked_b = "$&tracked_b"} \
         "dc iin ${low}u ${high}u [expr {$high - $low}]u" \
         "let lsb = abs(v(xdut.vh_b)\[1\] - v(xdut.vh_b)\[0\]) / [format %g [expr {$high - $low}]]" \
         {let offset_lsb = ($tracked_a - $tracked_b) / lsb} \
@@ -198,14 +198,14 @@ proc blest::budget::entries {kit record measured switch} {
         set w [expr {[dict get $fields w] * [dict get $fields nf]}]
         set l [dict get $fields l]
         set sensitivity [dict get $device sensitivity]
-        if {[string match steer.* $role]} {
-            set sensitivity [dict get $switch $role]
-            set sigma [expr {[blest::mismatch::threshold_sigma $kit $kind $w $l] / sqrt(2.0)}]
-        } elseif {[regexp {^(fbsel|outsel)\.} $role]} {
+        if {[regexp {^(steer|fbsel|outsel)\.} $role]} {
             # a pass gate in triode has no gm/ID of a gain device; its threshold is what moves
             set sigma [expr {[blest::mismatch::threshold_sigma $kit $kind $w $l] / sqrt(2.0)}]
         } else {
             set sigma [device_sigma $kit $kind [dict get $device gm_id] $w $l]
+        }
+        if {[string match steer.* $role]} {
+            set sensitivity [dict get $switch $role]
         }
         lappend entries [dict create role $role instance [dict get $device instance] w $w l $l sigma $sigma \
             sensitivity $sensitivity part [expr {abs($sensitivity) * $sigma * sqrt(2.0)}]]
