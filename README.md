@@ -4,9 +4,9 @@ Blest sizes current-mode sampling front ends from their specification. Its first
 
 ## The track-and-hold
 
-Two integrators work in ping-pong around one degenerated feedback transconductor (Gmf). The input current and the Gmf current meet at the summing node `iin`, and a CMOS steering switch sends the error current into the integrator that tracks. Its follower output drives Gmf, so the loop never opens. The other integrator holds its last value on its hold capacitor and drives `out`. Each clock edge swaps the roles, so the block samples twice per clock period (40 MS/s at a 20 MHz clock).
+Two integrators work in ping-pong around one degenerated feedback transconductor (Gmf). The input current and the Gmf current meet at the summing node `iin`, and a CMOS steering switch sends the error current into the integrator that tracks. Its follower output drives Gmf, so the loop never opens. The other integrator holds its last value on its hold capacitor and drives `out`. Its held output still follows the input current a little. An input step during the hold moves it in the step's direction, by several LSB for a full-scale step, mostly through the vss wiring that the input current shares with the `vri` and `vrg` references. Each clock edge swaps the roles, so the block samples twice per clock period (40 MS/s at a 20 MHz clock).
 
-The held voltage is Iin / Gmf and the track bandwidth is Gmf / (2 pi C). Gmf is shared, so the two channels have the same gain by construction.
+The held voltage is Iin / Gmf and the track bandwidth is Gmf / (2 pi C). The bandwidth row is read at mid scale (128 uA). The bandwidth falls toward full scale, and at fast_hot it is under the row's limit at 256 uA. Gmf is shared, so the two channels have the same gain by construction.
 
 | port | direction | meaning |
 |---|---|---|
